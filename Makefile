@@ -1,0 +1,46 @@
+# catrx build and test
+PYTHON ?= .venv/bin/python
+CORNER ?= tt
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+
+.PHONY: all venv channel stand-ins lane lane-stand-ins unit signoff test clean
+
+all: test
+
+venv: .venv/done
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+channel: venv
+	$(PYTHON) channel/stripline.py
+
+stand-ins:
+	$(PYTHON) benches/stand_ins/make_stand_ins.py
+
+# transistor lane at one corner, outside signoff, with its eye plot
+lane: venv
+	$(PYTHON) benches/lane.py --corner $(CORNER) --plot doc/eye_$(CORNER).png
+
+# the same lane with every leaf replaced by its behavioural stand-in
+lane-stand-ins: venv
+	$(PYTHON) benches/lane.py --corner $(CORNER) --stand-ins all --dir build/lane/stand-ins-$(CORNER)
+
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

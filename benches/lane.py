@@ -1,0 +1,356 @@
+#!/usr/bin/env python3
+"""Transistor lane bench"""
+import argparse
+import json
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from catrx import measure, prbs, spice  # noqa: E402
+
+UI = 500e-12
+BIT_RATE = 1 / UI
+CLOCK_PERIOD = 2 * UI
+PI_STEP = CLOCK_PERIOD / 64
+WARMUP_UI = 64
+PATTERN_BITS = 127
+LEAVES = ["rx_pad", "rx_term", "ctle_hf", "ctle_mf", "ctle_buf", "bias_gen",
+          "clk_rx", "pi", "slicer", "deser"]
+LEVELS = ["ctle", "rx_afe", "rx_clk", "rx_lane"]
+
+# bench sources
+TX_EMF = 1.6            # Vppd, 800 mVppd into a matched load
+TX_EDGE = 60e-12 / 0.6  # full ramp of a 60 ps 20-80 % edge
+CLOCK_EMF = 1.2         # Vppd, 600 mVppd into the 100 ohm termination
+CLOCK_EDGE = 80e-12 / 0.6
+COMMON_MODE = 0.6
+T_START = 1e-9          # sources hold their common mode until here
+RESET_RELEASE = 3e-9
+I_CLOCK_RISE = 1.25e-9  # first I crossing; Q lags by a quarter period
+
+
+def bus(prefix, count):
+    return [f"{prefix}{i}" for i in range(count)]
+
+
+def pi_controls(code):
+    """(sa, sb, w) for an interpolator code, every step changing one line."""
+    code %= 64
+    quadrant, step = divmod(code, 16)
+    sa = quadrant in (1, 2)
+    sb = quadrant in (2, 3)
+    w = step if quadrant in (0, 2) else 16 - step
+    return int(sa), int(sb), w
+
+
+class Lane:
+    def __init__(self, corner, workdir, channel="ch14", header=None, netlist=None, stand_ins=()):
+        self.corner = corner
+        self.workdir = pathlib.Path(workdir)
+        self.channel = channel
+        self.vdd = spice.CORNERS[corner]["vdd"] if corner in spice.CORNERS else float(os.environ["SIGNOFF_VDD"])
+        self.header = header
+        self.netlist = netlist
+        self.stand_ins = set(stand_ins)
+        info = ROOT / "channel" / f"{channel}.json"
+        if not info.exists():
+            raise FileNotFoundError(f"channel description missing: {info} (run channel/stripline.py)")
+        self.channel_info = json.loads(info.read_text())
+
+    # deck pieces
+
+    def preamble(self, title):
+        lines = [f"* {title}"]
+        if self.header:
+            lines.append(f".include {self.header}")
+        else:
+            lines.append(spice.corner_header(self.corner))
+        if self.netlist:
+            lines.append(f".include {self.netlist}")
+        else:
+            for leaf in LEAVES:
+                folder = ROOT / ("benches/stand_ins" if leaf in self.stand_ins else "blocks")
+                lines.append(f".include {folder / (leaf + '.sp')}")
+        for level in LEVELS:
+            lines.append(f".include {ROOT / 'blocks' / 'levels' / (level + '.sp')}")
+        lines.append(f".include {ROOT / 'channel' / (self.channel + '.sp')}")
+        lines.append(f"vdd vdd 0 {self.vdd}")
+        return "\n".join(lines) + "\n"
+
+    def control_sources(self, ctle_code, pi_code):
+        lines = ["* logic-level controls"]
+        for i in range(15):
+            lines.append(f"ven{i} en{i} 0 {self.vdd if i < ctle_code else 0}")
+        lines.append("vcal cal 0 0")
+        for name, code in (("d", pi_code), ("e", pi_code + 16)):
+            sa, sb, w = pi_controls(code)
+            lines.append(f"vsa{name} sa{name} 0 {sa * self.vdd}")
+            lines.append(f"vsb{name} sb{name} 0 {sb * self.vdd}")
+            for i in range(16):
+                lines.append(f"vw{name}{i} w{name}{i} 0 {self.vdd if i < w else 0}")
+        for slicer in ("d0", "d1", "e0", "e1"):
+            for i in range(6):
+                lines.append(f"vtr{slicer}_{i} tr{slicer}_{i} 0 0")
+        return "\n".join(lines) + "\n"
+
+    def bias_source(self):
+        return ("* bias: 50 uA through 1 Mohm || 1 pF\n"
+                "ibias 0 ibias 50u\nrbias ibias 0 1meg\ncbias ibias 0 1p\n")
+
+    @staticmethod
+    def pwl(points):
+        body = " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+        return f"pwl({body})"
+
+    def tx_sources(self, bits):
+        """Differential NRZ EMF, 50 ohm per side, held at common mode until T_START."""
+        amplitude = TX_EMF / 4
+        points_p, points_n = [(0, COMMON_MODE), (T_START, COMMON_MODE)], [(0, COMMON_MODE), (T_START, COMMON_MODE)]
+        level = 0.0
+        for k, bit in enumerate(bits):
+            target = amplitude if bit else -amplitude
+            if target != level:
+                t0 = T_START + k * UI
+                points_p += [(t0, COMMON_MODE + level), (t0 + TX_EDGE, COMMON_MODE + target)]
+                points_n += [(t0, COMMON_MODE - level), (t0 + TX_EDGE, COMMON_MODE - target)]
+                level = target
+        return (f"vtxp txp_src 0 {self.pwl(points_p)}\nvtxn txn_src 0 {self.pwl(points_n)}\n"
+                "rtxp txp_src txp 50\nrtxn txn_src txn 50\n")
+
+    def clock_sources(self, stop):
+        """I and Q at 1 GHz, 50 ohm per side, at common mode through the operating point."""
+        amplitude = CLOCK_EMF / 4
+        text = ""
+        for name, first in (("i", I_CLOCK_RISE), ("q", I_CLOCK_RISE + CLOCK_PERIOD / 4)):
+            points_p = [(0, COMMON_MODE), (T_START, COMMON_MODE)]
+            points_n = [(0, COMMON_MODE), (T_START, COMMON_MODE)]
+            # first edge is a falling half swing, so the clock is low before its first rise
+            t = first - CLOCK_PERIOD / 2
+            level = 0.0
+            target = -amplitude
+            while t < stop + CLOCK_PERIOD:
+                if t - CLOCK_EDGE / 2 > T_START:
+                    points_p += [(t - CLOCK_EDGE / 2, COMMON_MODE + level), (t + CLOCK_EDGE / 2, COMMON_MODE + target)]
+                    points_n += [(t - CLOCK_EDGE / 2, COMMON_MODE - level), (t + CLOCK_EDGE / 2, COMMON_MODE - target)]
+                    level = target
+                target = -target if level != 0 else amplitude
+                t += CLOCK_PERIOD / 2
+            text += (f"vck{name}p ck{name}p_src 0 {self.pwl(points_p)}\n"
+                     f"vck{name}n ck{name}n_src 0 {self.pwl(points_n)}\n"
+                     f"rck{name}p ck{name}p_src ck{name}p 50\nrck{name}n ck{name}n_src ck{name}n 50\n")
+        return text
+
+    def lane_instance(self):
+        ports = (["rxp", "rxn", "ckip", "ckin", "ckqp", "ckqn", "ibias"] + bus("en", 15) + ["cal", "sad", "sbd"]
+                 + bus("wd", 16) + ["sae", "sbe"] + bus("we", 16)
+                 + [f"tr{s}_{i}" for s in ("d0", "d1", "e0", "e1") for i in range(6)]
+                 + ["rstn"] + bus("dout", 8) + bus("eout", 8) + ["clk250", "vinp", "vinn", "vcm", "vdd", "0"])
+        loads = "".join(f"cload_{n} {n} 0 5f\n" for n in bus("dout", 8) + bus("eout", 8) + ["clk250"])
+        return "xlane " + " ".join(ports) + " rx_lane\n" + loads
+
+    # runs
+
+    def ctle_scan(self):
+        """AC of channel and front end for every boost code; returns the code with the widest pulse eye."""
+        print("lane: CTLE code scan, AC of channel + rx_afe for 16 codes", flush=True)
+        fstep, fstop = 10e6, 20e9
+        points = int(round(fstop / fstep))
+        deck = self.preamble("lane ctle code scan")
+        deck += self.bias_source()
+        deck += "vtxp txp 0 dc 0.6 ac 0.5\nvtxn txn 0 dc 0.6 ac 0.5 180\n"
+        deck += "rtp txp txp_l 50\nrtn txn txn_l 50\n"
+        deck += f"xch txp_l txn_l rxp rxn {self.channel}\n"
+        deck += "xafe rxp rxn vinp vinn " + " ".join(bus("en", 15)) + " cal vcm ibias vdd 0 rx_afe\n"
+        deck += "cvinp vinp 0 60f\ncvinn vinn 0 60f\n"
+        deck += self.control_sources(0, 0)
+        deck += ".save v(vinp) v(vinn)\n.control\n"
+        for code in range(16):
+            if code > 0:
+                deck += f"alter ven{code - 1} dc = {self.vdd}\n"
+            deck += f"ac lin {points} {fstep} {fstop}\n"
+            deck += f"wrdata ac_{code}.txt v(vinp,vinn)\n"
+        deck += "quit\n.endc\n.end\n"
+        spice.run(deck, self.workdir, "ctle_scan")
+        best = None
+        results = []
+        for code in range(16):
+            raw = np.loadtxt(self.workdir / f"ac_{code}.txt", ndmin=2)
+            # wrdata writes real and imaginary parts of a complex vector
+            freq, h = raw[:, 0], raw[:, 1] + 1j * raw[:, 2]
+            height, t_opt = pulse_eye(freq, h)
+            results.append((code, height, t_opt))
+            print(f"lane:   code {code:2d}: pulse eye {height * 1e3:7.1f} mV at {t_opt * 1e12:7.1f} ps", flush=True)
+            if best is None or height > best[1]:
+                best = (code, height, t_opt)
+        return best
+
+    def clock_delay(self):
+        """Delay from the I clock's rising crossing to ckd at data code 0, from a clock-path transient."""
+        print("lane: clock path delay at interpolator code 0", flush=True)
+        stop = 24e-9
+        deck = self.preamble("lane clock delay")
+        deck += self.clock_sources(stop)
+        deck += self.control_sources(0, 0)
+        ports = (["ckip", "ckin", "ckqp", "ckqn", "sad", "sbd"] + bus("wd", 16) + ["sae", "sbe"] + bus("we", 16)
+                 + ["ckd", "ckdb", "cke", "ckeb", "vdd", "0"])
+        deck += "xclk " + " ".join(ports) + " rx_clk\n"
+        deck += "".join(f"cl_{n} {n} 0 60f\n" for n in ("ckd", "ckdb", "cke", "ckeb"))
+        deck += ".save v(ckd) v(ckip) v(ckin)\n"
+        deck += f".tran 2p {stop}\n.control\nrun\nwrdata clock.txt v(ckd) v(ckip,ckin)\nquit\n.endc\n.end\n"
+        spice.run(deck, self.workdir, "clock_delay")
+        wave = spice.read_wrdata(self.workdir / "clock.txt", ["ckd", "cki"])
+        t = wave["scale"]
+        rise_ckd = rising_after(t, wave["ckd"], self.vdd / 2, t_min=stop - 6e-9)
+        rise_i = rising_after(t, wave["cki"], 0.0, t_min=stop - 7e-9)
+        if len(rise_ckd) < 2 or len(rise_i) < 2:
+            raise RuntimeError("clock path gave no running ckd")
+        delay = (rise_ckd[-1] - rise_i[rise_i < rise_ckd[-1]][-1]) % CLOCK_PERIOD
+        print(f"lane:   ckd lags the I clock by {delay * 1e12:.1f} ps at code 0", flush=True)
+        return delay
+
+    def lane_run(self, bits, ctle_code, pi_code, stop, name):
+        deck = self.preamble(f"lane PRBS7 {self.channel} ctle {ctle_code} pi {pi_code}")
+        deck += self.bias_source()
+        deck += self.tx_sources(bits)
+        deck += f"xch txp txn rxp rxn {self.channel}\n"
+        deck += self.clock_sources(stop)
+        deck += self.control_sources(ctle_code, pi_code)
+        deck += f"vrstn rstn 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 50e-12:.3e} {self.vdd})\n"
+        deck += self.lane_instance()
+        vectors = (["v(vinp,vinn)", "v(clk250)", "i(vdd)", "v(xlane.ckd)", "v(xlane.xclk.ck0)"]
+                   + [f"v({n})" for n in bus("dout", 8) + bus("eout", 8)])
+        # keep only what is measured, resampled on a 4 ps grid
+        saved = ["v(vinp)", "v(vinn)", "i(vdd)"] + [v for v in vectors if v.startswith("v(") and "," not in v]
+        deck += ".save " + " ".join(saved) + "\n"
+        deck += (f".tran 4p {stop:.4e} 0 4p\n.control\nrun\nlinearize\n"
+                 f"wrdata {name}.txt {' '.join(vectors)}\nquit\n.endc\n.end\n")
+        print(f"lane: transient {stop * 1e9:.1f} ns, ctle code {ctle_code}, pi code {pi_code}", flush=True)
+        spice.run(deck, self.workdir, name)
+        names = ["vin", "clk250", "idd", "ckd", "ck0"] + bus("dout", 8) + bus("eout", 8)
+        return spice.read_wrdata(self.workdir / f"{name}.txt", names)
+
+    def evaluate(self, wave, bits, flight):
+        t = wave["scale"]
+        t_window = T_START + flight + WARMUP_UI * UI
+        window_end = t_window + PATTERN_BITS * UI
+        eye = measure.eye(t, wave["vin"], bits, UI, t_window, PATTERN_BITS)
+        rises = rising_after(t, wave["ckd"], self.vdd / 2, t_min=t_window)
+        phase_error = ((rises[0] - eye["centre_time"]) + UI / 2) % UI - UI / 2
+        # words whose bits were all sampled after the warm-up
+        first_valid = t_window + self.deser_latency
+        keep = t >= first_valid
+        digital = {n: wave[n][keep] for n in bus("dout", 8)}
+        sampled = measure.sample_bus(t[keep], digital, wave["clk250"][keep], self.vdd, 0.0)
+        words = np.array([sampled[f"dout{k}"] for k in range(8)]).T
+        received = measure.words_to_bits(words)
+        errors, checked, rotation = measure.compare_bits(received, prbs.prbs7_period(), PATTERN_BITS)
+        energy = measure.energy_pj_per_bit(t, -wave["idd"], self.vdd, t_window, t[-1], BIT_RATE)
+        duty, period = measure.duty_cycle(t, wave["ck0"], self.vdd / 2, t_window, t[-1])
+        return dict(eye=eye, phase_error=phase_error, errors=errors, checked=checked,
+                    energy=energy, duty=duty, window=(t_window, window_end))
+
+    deser_latency = 16e-9
+
+
+
+def rising_after(t, v, level, t_min=0.0):
+    times = measure.rising_crossings(t, v, level)
+    return times[times >= t_min]
+
+
+def pulse_eye(freq, h):
+    """Peak-distortion eye of a 1.6 Vppd EMF NRZ through H(f); returns (height, sample time)."""
+    df = freq[1] - freq[0]
+    n = 2 * len(freq)
+    spectrum = np.zeros(n // 2 + 1, dtype=complex)
+    spectrum[1:len(freq) + 1] = h
+    spectrum[0] = h[0].real
+    t_step = 1 / (n * df)
+    t = np.arange(n) * t_step
+    # 500 ps bit with 100 ps linear edges
+    f = np.arange(n // 2 + 1) * df
+    edge = np.sinc(f * TX_EDGE)
+    bit = UI * np.sinc(f * UI) * edge * np.exp(-1j * np.pi * f * (UI + TX_EDGE))
+    pulse = np.fft.irfft(spectrum * bit, n) / t_step
+    samples_per_ui = int(round(UI / t_step))
+    best = (-np.inf, 0.0)
+    peak = int(np.argmax(np.abs(pulse)))
+    for offset in range(-samples_per_ui // 2, samples_per_ui // 2):
+        i0 = peak + offset
+        cursors = pulse[i0 % samples_per_ui::samples_per_ui]
+        main = pulse[i0]
+        isi = np.sum(np.abs(cursors)) - abs(main)
+        height = TX_EMF * (main - isi)
+        if height > best[0]:
+            best = (height, t[i0])
+    return best
+
+
+def main():
+    parser = argparse.ArgumentParser(description="PRBS7 through the channel and the transistor lane")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--channel", default="ch14")
+    parser.add_argument("--stand-ins", default="", help="comma-separated leaves to replace by behavioural stand-ins")
+    parser.add_argument("--dir", default=None)
+    args = parser.parse_args()
+
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    stand_ins = [s for s in args.stand_ins.split(",") if s]
+    if stand_ins == ["all"]:
+        stand_ins = LEAVES
+    if (header or netlist) and stand_ins:
+        sys.exit("lane: stand-ins are never used under signoff")
+    workdir = args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / f"{args.channel}-{args.corner}"
+    lane = Lane(args.corner, workdir, args.channel, header, netlist, stand_ins)
+    if stand_ins:
+        print(f"lane: behavioural stand-ins for {', '.join(stand_ins)}", flush=True)
+
+    flight = lane.channel_info["flight_time_s"]
+    ctle_code, pulse_height, t_opt = lane.ctle_scan()
+    print(f"lane: no training logic yet; the bench picked CTLE code {ctle_code} by its own AC scan", flush=True)
+    clock_delay = lane.clock_delay()
+    # bit k is sampled best at T_START + k UI + t_opt; ckd rises at I_CLOCK_RISE + delay + code step
+    target = (T_START + t_opt - I_CLOCK_RISE - clock_delay) % UI
+    pi_code = int(round(target / PI_STEP)) % 64
+
+    stop = T_START + flight + (WARMUP_UI + PATTERN_BITS) * UI + lane.deser_latency + 4 * CLOCK_PERIOD * 2
+    n_bits = int(math.ceil(stop / UI)) + 2
+    bits = prbs.prbs7(n_bits)
+    result = None
+    for attempt in range(3):
+        wave = lane.lane_run(bits, ctle_code, pi_code, stop, f"lane_{attempt}")
+        result = lane.evaluate(wave, bits, flight)
+        steps = int(round(-result["phase_error"] / PI_STEP))
+        print(f"lane:   sampling phase error {result['phase_error'] * 1e12:.1f} ps, "
+              f"{result['errors']} errors in {result['checked']} bits", flush=True)
+        if abs(steps) <= 1:
+            break
+        pi_code = (pi_code + steps) % 64
+        print(f"lane: the bench moves the data interpolator to code {pi_code} and reruns", flush=True)
+    print(f"lane: no training logic yet; the bench picked interpolator code {pi_code} by its own clock-path run", flush=True)
+
+    eye = result["eye"]
+    figures = {
+        "bit_errors": result["errors"],
+        "bits_checked": result["checked"],
+        "eye_height_mv": eye["height"] * 1e3,
+        "eye_width_ui": eye["width_ui"],
+        "energy_pj_per_bit": result["energy"],
+        "slicer_mean_mv": abs(eye["mean"]) * 1e3,
+        "clk_duty_pct": result["duty"] * 100,
+        "ctle_code": ctle_code,
+        "pi_code": pi_code,
+        "pi_phase_error_ps": abs(result["phase_error"]) * 1e12,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,41 @@
+* clk_rx added jitter from noise at the switching point
+.include ../../blocks/clk_rx.sp
+.include ../../blocks/pi.sp
+.option sparse
+
+* supply
+vdd vdd 0 {vdd}
+
+* sources at the common mode put every amplifier at its threshold
+vip sip 0 dc 0.6 ac 0.5 pwl(0 0.6 50p 0.9 450p 0.9 550p 0.3 950p 0.3 1050p 0.9 r=50p)
+vin sin 0 dc 0.6 pwl(0 0.6 50p 0.3 450p 0.3 550p 0.9 950p 0.9 1050p 0.3 r=50p)
+vqp sqp 0 dc 0.6 pwl(0 0.6 50p 0.3 200p 0.3 300p 0.9 700p 0.9 800p 0.3 1200p 0.3 r=200p)
+vqn sqn 0 dc 0.6 pwl(0 0.6 50p 0.9 200p 0.9 300p 0.3 700p 0.3 800p 0.9 1200p 0.9 r=200p)
+rip sip ckip 50
+rin sin ckin 50
+rqp sqp ckqp 50
+rqn sqn ckqn 50
+xrx ckip ckin ckqp ckqn ck0 ck90 ck180 ck270 vdd 0 clk_rx
+
+* data and edge interpolators as load
+vlo lo 0 0
+xpid ck0 ck90 ck180 ck270 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo ckd ckdb vdd 0 pi
+xpie ck0 ck90 ck180 ck270 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo cke ckeb vdd 0 pi
+cld ckd 0 50f
+cldb ckdb 0 50f
+cle cke 0 50f
+cleb ckeb 0 50f
+
+.control
+let vh = v(vdd)[0]/2
+
+* noise at the first stage and at the output
+noise v(xrx.b0) vip dec 20 1meg 100g
+setplot previous
+let vn_b = sqrt(onoise_total)
+noise v(ck0) vip dec 20 1meg 100g
+setplot previous
+let vn_ck = sqrt(onoise_total)
+echo done
+.endc
+.end

@@ -1,0 +1,1 @@
+"""catrx receiver lane: bench and measurement code."""
