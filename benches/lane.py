@@ -116,8 +116,11 @@ class Lane:
             target = amplitude if bit else -amplitude
             if target != level:
                 t0 = T_START + k * UI
-                points_p += [(t0, COMMON_MODE + level), (t0 + TX_EDGE, COMMON_MODE + target)]
-                points_n += [(t0, COMMON_MODE - level), (t0 + TX_EDGE, COMMON_MODE - target)]
+                if t0 > points_p[-1][0]:
+                    points_p.append((t0, COMMON_MODE + level))
+                    points_n.append((t0, COMMON_MODE - level))
+                points_p.append((t0 + TX_EDGE, COMMON_MODE + target))
+                points_n.append((t0 + TX_EDGE, COMMON_MODE - target))
                 level = target
         return (f"vtxp txp_src 0 {self.pwl(points_p)}\nvtxn txn_src 0 {self.pwl(points_n)}\n"
                 "rtxp txp_src txp 50\nrtxn txn_src txn 50\n")
@@ -201,7 +204,7 @@ class Lane:
         deck += "xclk " + " ".join(ports) + " rx_clk\n"
         deck += "".join(f"cl_{n} {n} 0 60f\n" for n in ("ckd", "ckdb", "cke", "ckeb"))
         deck += ".save v(ckd) v(ckip) v(ckin)\n"
-        deck += f".tran 2p {stop}\n.control\nrun\nwrdata clock.txt v(ckd) v(ckip,ckin)\nquit\n.endc\n.end\n"
+        deck += f".tran 2p {stop} 0 50p\n.control\nrun\nwrdata clock.txt v(ckd) v(ckip,ckin)\nquit\n.endc\n.end\n"
         spice.run(deck, self.workdir, "clock_delay")
         wave = spice.read_wrdata(self.workdir / "clock.txt", ["ckd", "cki"])
         t = wave["scale"]
@@ -227,7 +230,7 @@ class Lane:
         # keep only what is measured, resampled on a 4 ps grid
         saved = ["v(vinp)", "v(vinn)", "i(vdd)"] + [v for v in vectors if v.startswith("v(") and "," not in v]
         deck += ".save " + " ".join(saved) + "\n"
-        deck += (f".tran 4p {stop:.4e} 0 4p\n.control\nrun\nlinearize\n"
+        deck += (f".tran 4p {stop:.4e} 0 50p\n.control\nrun\nlinearize\n"
                  f"wrdata {name}.txt {' '.join(vectors)}\nquit\n.endc\n.end\n")
         print(f"lane: transient {stop * 1e9:.1f} ns, ctle code {ctle_code}, pi code {pi_code}", flush=True)
         spice.run(deck, self.workdir, name)
@@ -240,7 +243,10 @@ class Lane:
         window_end = t_window + PATTERN_BITS * UI
         eye = measure.eye(t, wave["vin"], bits, UI, t_window, PATTERN_BITS)
         rises = rising_after(t, wave["ckd"], self.vdd / 2, t_min=t_window)
-        phase_error = ((rises[0] - eye["centre_time"]) + UI / 2) % UI - UI / 2
+        if eye["centre_time"] is None:
+            phase_error = float("nan")
+        else:
+            phase_error = ((rises[0] - eye["centre_time"]) + UI / 2) % UI - UI / 2
         # words whose bits were all sampled after the warm-up
         first_valid = t_window + self.deser_latency
         keep = t >= first_valid
@@ -249,10 +255,14 @@ class Lane:
         words = np.array([sampled[f"dout{k}"] for k in range(8)]).T
         received = measure.words_to_bits(words)
         errors, checked, rotation = measure.compare_bits(received, prbs.prbs7_period(), PATTERN_BITS)
-        energy = measure.energy_pj_per_bit(t, -wave["idd"], self.vdd, t_window, t[-1], BIT_RATE)
+        if self.stand_ins:
+            # behavioural stand-ins draw little or no supply current
+            energy = float("nan")
+        else:
+            energy = measure.energy_pj_per_bit(t, -wave["idd"], self.vdd, t_window, t[-1], BIT_RATE)
         duty, period = measure.duty_cycle(t, wave["ck0"], self.vdd / 2, t_window, t[-1])
         return dict(eye=eye, phase_error=phase_error, errors=errors, checked=checked,
-                    energy=energy, duty=duty, window=(t_window, window_end))
+                    energy=energy, duty=duty, window=(t_window, window_end), wave=wave)
 
     deser_latency = 16e-9
 
@@ -264,8 +274,19 @@ def rising_after(t, v, level, t_min=0.0):
 
 
 def pulse_eye(freq, h):
-    """Peak-distortion eye of a 1.6 Vppd EMF NRZ through H(f); returns (height, sample time)."""
+    """Peak-distortion eye of a 1.6 Vppd EMF NRZ through H(f); returns (height, sample time).
+
+    freq must be the uniform grid df, 2 df, ... and h the differential response on it.
+    """
+    freq = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if freq.ndim != 1 or freq.size < 2 or h.shape != freq.shape:
+        raise ValueError(f"need matching frequency and response vectors, got {freq.shape} and {h.shape}")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))):
+        raise ValueError("frequency response holds NaN or inf")
     df = freq[1] - freq[0]
+    if not np.allclose(np.diff(freq), df, rtol=1e-6) or abs(freq[0] - df) > 1e-6 * df:
+        raise ValueError("frequencies must be the uniform grid df, 2 df, ...")
     n = 2 * len(freq)
     spectrum = np.zeros(n // 2 + 1, dtype=complex)
     spectrum[1:len(freq) + 1] = h
@@ -278,17 +299,43 @@ def pulse_eye(freq, h):
     bit = UI * np.sinc(f * UI) * edge * np.exp(-1j * np.pi * f * (UI + TX_EDGE))
     pulse = np.fft.irfft(spectrum * bit, n) / t_step
     samples_per_ui = int(round(UI / t_step))
-    best = (-np.inf, 0.0)
     peak = int(np.argmax(np.abs(pulse)))
-    for offset in range(-samples_per_ui // 2, samples_per_ui // 2):
+    offsets = np.arange(-samples_per_ui, samples_per_ui)
+    heights = np.empty(offsets.size)
+    for k, offset in enumerate(offsets):
         i0 = peak + offset
         cursors = pulse[i0 % samples_per_ui::samples_per_ui]
-        main = pulse[i0]
-        isi = np.sum(np.abs(cursors)) - abs(main)
-        height = TX_EMF * (main - isi)
-        if height > best[0]:
-            best = (height, t[i0])
-    return best
+        heights[k] = TX_EMF * (2 * pulse[i0] - np.sum(np.abs(cursors)))
+
+    # centre of the plateau around the best phase, so a flat-topped pulse samples mid-bit
+    best = int(np.argmax(heights))
+    flat = np.abs(heights - heights[best]) <= 1e-3 * abs(heights[best])
+    low, high = best, best
+    while low > 0 and flat[low - 1]:
+        low -= 1
+    while high < flat.size - 1 and flat[high + 1]:
+        high += 1
+    centre = (low + high) // 2
+    return float(heights[centre]), float(t[peak + offsets[centre]])
+
+
+def plot_eye(wave, eye, window, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    t, v = wave["scale"], wave["vin"]
+    t0 = eye["centre_time"] - UI if eye["centre_time"] is not None else window[0]
+    keep = (t >= window[0]) & (t <= window[1])
+    phase = ((t[keep] - t0) % (2 * UI)) / UI
+    fig, ax = plt.subplots(figsize=(6, 3.5), dpi=100)
+    ax.plot(phase, v[keep] * 1e3, ",", color="tab:blue", alpha=0.5)
+    ax.set_xlabel("time (UI)")
+    ax.set_ylabel("slicer input (mV, differential)")
+    ax.set_title(f"{title}: {eye['height'] * 1e3:.0f} mV, {eye['width_ui']:.2f} UI", fontsize=9)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path)
+    print(f"lane: eye plot written to {path}", flush=True)
 
 
 def main():
@@ -297,6 +344,7 @@ def main():
     parser.add_argument("--channel", default="ch14")
     parser.add_argument("--stand-ins", default="", help="comma-separated leaves to replace by behavioural stand-ins")
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--plot", default=None, help="write the eye at the slicer inputs to this PNG")
     args = parser.parse_args()
 
     header = os.environ.get("SIGNOFF_HEADER")
@@ -322,18 +370,22 @@ def main():
     stop = T_START + flight + (WARMUP_UI + PATTERN_BITS) * UI + lane.deser_latency + 4 * CLOCK_PERIOD * 2
     n_bits = int(math.ceil(stop / UI)) + 2
     bits = prbs.prbs7(n_bits)
+    # one correction of the sampling phase, from the eye measured in the first run
     result = None
-    for attempt in range(3):
+    for attempt in range(2):
         wave = lane.lane_run(bits, ctle_code, pi_code, stop, f"lane_{attempt}")
         result = lane.evaluate(wave, bits, flight)
-        steps = int(round(-result["phase_error"] / PI_STEP))
         print(f"lane:   sampling phase error {result['phase_error'] * 1e12:.1f} ps, "
               f"{result['errors']} errors in {result['checked']} bits", flush=True)
-        if abs(steps) <= 1:
+        if math.isnan(result["phase_error"]):
+            print("lane:   the eye is closed, so the sampling phase can't be corrected", flush=True)
+            break
+        steps = int(round(-result["phase_error"] / PI_STEP))
+        if attempt == 1 or abs(steps) <= 1:
             break
         pi_code = (pi_code + steps) % 64
         print(f"lane: the bench moves the data interpolator to code {pi_code} and reruns", flush=True)
-    print(f"lane: no training logic yet; the bench picked interpolator code {pi_code} by its own clock-path run", flush=True)
+    print(f"lane: no training logic yet; the bench picked interpolator code {pi_code} by its own runs", flush=True)
 
     eye = result["eye"]
     figures = {
@@ -349,7 +401,11 @@ def main():
         "pi_phase_error_ps": abs(result["phase_error"]) * 1e12,
     }
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if not math.isnan(value):
+            print(f"{name} = {value:.6g}")
+    if args.plot:
+        plot_eye(result["wave"], result["eye"], result["window"], args.plot,
+                 f"{args.channel}, {args.corner}, CTLE code {ctle_code}, schematic")
 
 
 if __name__ == "__main__":

@@ -293,7 +293,7 @@ def ladder_sdd21(length, fit, frequency, sections=SECTIONS):
     impedance, delays = t_segments(length, fit, sections)
     stub_delay = STUB_LENGTH_M * np.sqrt(STUB_EPS_R) / SPEED_OF_LIGHT_M_PER_S
     pad = _abcd_shunt(1j * omega * PAD_F)
-    stub = _abcd_line(Z0_OHM, omega * stub_delay)
+    stub = _abcd_stub(omega, stub_delay)
     via = _abcd_series(1j * omega * VIA_H)
 
     total = pad @ stub @ via @ _abcd_line(impedance, omega * delays[0])
@@ -311,6 +311,39 @@ def _value(number):
     return f"{number:.6g}"
 
 
+# The package traces are lumped pi sections, not T lines: ngspice limits its time step to the
+# shortest T line's delay, and a 13 ps trace would hold the whole lane at a few ps per step.
+STUB_SECTIONS = 4
+
+
+def _stub_values(stub_delay):
+    inductance = Z0_OHM * stub_delay / STUB_SECTIONS
+    capacitance = stub_delay / Z0_OHM / STUB_SECTIONS
+    return inductance, capacitance
+
+
+def _abcd_stub(omega, stub_delay):
+    inductance, capacitance = _stub_values(stub_delay)
+    half = _abcd_shunt(1j * omega * capacitance / 2)
+    section = half @ _abcd_series(1j * omega * inductance) @ half
+    total = section
+    for _ in range(STUB_SECTIONS - 1):
+        total = total @ section
+    return total
+
+
+def _stub_lines(name, node_a, node_b, stub_delay):
+    inductance, capacitance = _stub_values(stub_delay)
+    nodes = [node_a] + [f"{name}_{k}" for k in range(1, STUB_SECTIONS)] + [node_b]
+    lines = []
+    for k in range(STUB_SECTIONS):
+        lines.append(f"L{name}_{k} {nodes[k]} {nodes[k + 1]} {_value(inductance)}")
+    for k, node in enumerate(nodes):
+        share = 0.5 if k in (0, STUB_SECTIONS) else 1.0
+        lines.append(f"C{name}_{k} {node} 0 {_value(share * capacitance)}")
+    return lines
+
+
 def netlist(name, length, fit, sections=SECTIONS):
     """Text of the channel subcircuit and its element count per leg."""
     impedance, delays = t_segments(length, fit, sections)
@@ -325,9 +358,9 @@ def netlist(name, length, fit, sections=SECTIONS):
         body = []
 
         # TX pad, package trace and via
-        body += [f"Ctxpad_{leg} tx{leg} 0 {_value(PAD_F)}",
-                 f"Tpkgtx_{leg} tx{leg} 0 {leg}pt 0 z0={_value(Z0_OHM)} td={_value(stub_delay)} rel={T_REL}",
-                 f"Lviatx_{leg} {leg}pt {leg}0 {_value(VIA_H)}"]
+        body.append(f"Ctxpad_{leg} tx{leg} 0 {_value(PAD_F)}")
+        body += _stub_lines(f"pkgtx_{leg}", f"tx{leg}", f"{leg}pt", stub_delay)
+        body.append(f"Lviatx_{leg} {leg}pt {leg}0 {_value(VIA_H)}")
 
         # stripline sections
         body.append(f"T{leg}0 {leg}0 0 {leg}1a 0 z0={_value(impedance)} td={_value(delays[0])} rel={T_REL}")
@@ -349,8 +382,8 @@ def netlist(name, length, fit, sections=SECTIONS):
 
         # board AC coupling near the RX package, then via and package trace
         body += [f"Cac_{leg} {leg}line {leg}ac {_value(AC_COUPLING_F)}",
-                 f"Lviarx_{leg} {leg}ac {leg}pr {_value(VIA_H)}",
-                 f"Tpkgrx_{leg} {leg}pr 0 rx{leg} 0 z0={_value(Z0_OHM)} td={_value(stub_delay)} rel={T_REL}"]
+                 f"Lviarx_{leg} {leg}ac {leg}pr {_value(VIA_H)}"]
+        body += _stub_lines(f"pkgrx_{leg}", f"{leg}pr", f"rx{leg}", stub_delay)
         lines.append(f"* {'positive' if leg == 'p' else 'negative'} leg")
         lines += body
         count = len(body)

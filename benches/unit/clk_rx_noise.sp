@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 
 * sources at the common mode put every amplifier at its threshold
 vip sip 0 dc 0.6 ac 0.5 pwl(0 0.6 50p 0.9 450p 0.9 550p 0.3 950p 0.3 1050p 0.9 r=50p)
-vin sin 0 dc 0.6 pwl(0 0.6 50p 0.3 450p 0.3 550p 0.9 950p 0.9 1050p 0.3 r=50p)
+vin sin 0 dc 0.6 ac 0.5 180 pwl(0 0.6 50p 0.3 450p 0.3 550p 0.9 950p 0.9 1050p 0.3 r=50p)
 vqp sqp 0 dc 0.6 pwl(0 0.6 50p 0.3 200p 0.3 300p 0.9 700p 0.9 800p 0.3 1200p 0.3 r=200p)
 vqn sqn 0 dc 0.6 pwl(0 0.6 50p 0.9 200p 0.9 300p 0.3 700p 0.3 800p 0.9 1200p 0.9 r=200p)
 rip sip ckip 50
@@ -27,15 +27,26 @@ cle cke 0 50f
 cleb ckeb 0 50f
 
 .control
-let vh = v(vdd)[0]/2
 
-* noise at the first stage and at the output
+* output noise with the clock held at its crossing point
 noise v(xrx.b0) vip dec 20 1meg 100g
-setplot previous
-let vn_b = sqrt(onoise_total)
+let vn = sqrt(onoise_total)
+set vn_first = "$&vn"
 noise v(ck0) vip dec 20 1meg 100g
-setplot previous
-let vn_ck = sqrt(onoise_total)
-echo done
+let vn = sqrt(onoise_total)
+set vn_out = "$&vn"
+
+* slopes at the same nodes with the clock running
+tran 2p 25n
+let vh = v(vdd)[0]/2
+meas tran slope_first deriv v(xrx.b0) when v(xrx.b0)=$&vh fall=1 td=20n
+meas tran slope_out deriv v(ck0) when v(ck0)=$&vh rise=1 td=20n
+
+* figures
+let jitter_first_ps = 1e12*$vn_first/abs(slope_first)
+let jitter_out_ps = 1e12*$vn_out/abs(slope_out)
+echo vn_first_mv = $&vn_first
+echo jitter_first_ps = $&jitter_first_ps
+echo jitter_out_ps = $&jitter_out_ps
 .endc
 .end

@@ -1,11 +1,15 @@
 * ctle_hf ac response over the 16 codes
 .include ../../blocks/rx_term.sp
 .include ../../blocks/ctle_hf.sp
+.include ../../blocks/ctle_mf.sp
+.include ../../blocks/ctle_buf.sp
 
 * supplies and bias
 vdd vdd 0 {vdd}
 vddt vddt 0 {vdd}
 iibn vdd ibn 20u
+iibmf vddl ibmf 20u
+iibbuf vddl ibbuf 20u
 
 * termination makes vcm
 xterm inp inn vcm vddt 0 rx_term
@@ -40,12 +44,15 @@ ven14 en14 0 dc 0
 
 xdut ip in outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 cal vcm ibn vdd 0 ctle_hf
 
-* next stage input and wiring
-clp outp 0 40f
-cln outn 0 40f
+* load: the mid-band stage and the buffer into the slicers
+vddl vddl 0 {vdd}
+xmf outp outn mfp mfn vcm ibmf vddl 0 ctle_mf
+xbuf mfp mfn bufp bufn vcm ibbuf vddl 0 ctle_buf
+cbufp bufp 0 120f
+cbufn bufn 0 120f
 
 .control
-* operating point at code 0
+echo "ctle_hf: operating point at code 0"
 op
 let vsup = v(vdd)
 let vcmv = v(vcm)
@@ -57,6 +64,7 @@ print vcmv cmerr ihf iterm
 set supply = "$&vsup"
 
 * codes 0 to 15, raising one enable at a time
+echo "ctle_hf: ac sweep per code"
 set code = 0
 foreach bit -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   if $bit >= 0
@@ -80,5 +88,14 @@ foreach bit -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let next = $code + 1
   set code = "$&next"
 end
+
+* cal at code 15: gates on vcm, input cut off
+echo "ctle_hf: cal isolation"
+alter vcal dc = $supply
+ac dec 20 1meg 10g
+let hdb = db(v(outp, outn) / v(ip, in))
+meas ac cal_1m find hdb at=1meg
+meas ac cal_1g find hdb at=1g
+echo "cal: gain $&cal_1m dB at 1 MHz, $&cal_1g dB at 1 GHz"
 .endc
 .end

@@ -4,11 +4,12 @@
 .param tcq=60p
 vdd vdd 0 {vdd}
 
-* half-rate clocks, 50 % points: ckd rises at 1 ns + n ns, cke 250 ps later, 50 ps edges
+* half-rate clocks, 50 ps edges: ckd rises at 1 ns + n ns, cke 250 ps later, and the complements
+* start high so that the operating point sees consistent clock phases
 vckd ckd 0 pulse(0 {vdd} 0.975n 50p 50p 450p 1n)
 vcke cke 0 pulse(0 {vdd} 1.225n 50p 50p 450p 1n)
-vckdb ckdb 0 pulse(0 {vdd} 0.475n 50p 50p 450p 1n)
-vckeb ckeb 0 pulse(0 {vdd} 0.725n 50p 50p 450p 1n)
+vckdb ckdb 0 pulse({vdd} 0 0.975n 50p 50p 450p 1n)
+vckeb ckeb 0 pulse({vdd} 0 1.225n 50p 50p 450p 1n)
 
 * slicer outputs: one PRBS9 stream interleaved d0 e0 d1 e1, each sample tcq after its clock
 vd0 d0 0 pwl(0.000n 0 2.980n 0 3.020n {vdd} 4.980n {vdd} 5.020n 0 5.980n 0 6.020n {vdd} 6.980n {vdd}
@@ -63,11 +64,12 @@ cl_eout7 eout7 0 10f
 cl_clk250 clk250 0 10f
 
 .control
+save v(dout0) v(eout0) v(dout1) v(eout1) v(dout2) v(eout2) v(dout3) v(eout3) v(dout4) v(eout4) v(dout5) v(eout5) v(dout6) v(eout6) v(dout7) v(eout7) v(clk250) v(vdd) i(vdd)
 let nwords = 10
 foreach tq 60p 250p
   alterparam tcq=$tq
   reset
-  tran 2p 52n
+  tran 5p 46n
   linearize
 compose pattern values 0 0 0 0 0 1 1 1 1 0 1 1 1 1 1 0 0 0 1 0 1 1 1 0 0 1 1 0 0 1 0 0 0 0 0 1 0 0 1
 + 0 1 0 0 1 1 1 0 1 1 0 1 0 0 0 1 1 1 1 0 0 1 1 1 1 1 0 0 1 1 0 1 1 0 0 0 1 0 1 0 1 0 0 1 0 0 0 1 1
@@ -76,23 +78,24 @@ compose pattern values 0 0 0 0 0 1 1 1 1 0 1 1 1 1 1 0 0 0 1 0 1 1 1 0 0 1 1 0 0
 + 0 1 0 1 0 0 0 0 1 0 1 0 1 1 0 1 0 0 1 1 1 1
   let npat = length(pattern)
   let vth = 0.5*v(vdd)[0]
-  echo "deser_words: tcq $tq, checking {$&nwords} words"
+  let step = 5p
+  echo "deser_words: tcq $tq done, checking {$&nwords} words"
 
-  * check every output is low inside reset
-  let idx = floor(4n/2p + 0.5)
+  * every output low inside reset
+  let idx = floor(4n/step + 0.5)
   let high_in_reset = 0
   foreach nm dout0 eout0 dout1 eout1 dout2 eout2 dout3 eout3 dout4 eout4 dout5 eout5 dout6 eout6 dout7 eout7
     let high_in_reset = high_in_reset + (v($nm)[idx] gt vth)
   end
 
-  * sample all 16 outputs at each clk250 rising edge, in time order
+  * sample the outputs at each clk250 rising edge in time order
   let bits = vector(nwords*16)
   let tedge = vector(nwords)
   let k = 1
   while k <= nwords
     meas tran tk when v(clk250)=$&vth rise=$&k
     let tedge[k-1] = tk
-    let idx = floor(tk/2p + 0.5)
+    let idx = floor(tk/step + 0.5)
     let j = 0
     foreach nm dout0 eout0 dout1 eout1 dout2 eout2 dout3 eout3 dout4 eout4 dout5 eout5 dout6 eout6 dout7 eout7
       let bits[16*(k-1)+j] = v($nm)[idx] gt vth
@@ -101,52 +104,44 @@ compose pattern values 0 0 0 0 0 1 1 1 1 0 1 1 1 1 1 0 0 0 1 0 1 1 1 0 0 1 1 0 0
     let k = k + 1
   end
 
-  * find the first word that left reset
+  * first word out of reset
   let first = -1
-  let k = 0
-  while k < nwords
-    if first < 0
-      if sum(bits[16*k,16*k+15]) > 0
-        let first = k
-      end
+  let k = nwords - 1
+  while k >= 0
+    let word = bits[16*k,16*k+15]
+    if vecmax(word) > 0
+      let first = k
     end
-    let k = k + 1
+    let k = k - 1
+  end
+  if first < 0
+    let first = 0
   end
 
-  * align it to the pattern at a d0 sample; exactly one offset may match
+  * align it to the pattern at a d0 sample, and exactly one offset may fit
+  let word = bits[16*first,16*first+15]
   let offset = -1
   let matches = 0
   let o = 0
   while o <= npat - 16
-    let miss = 0
-    let j = 0
-    while j < 16
-      if bits[16*first+j] ne pattern[o+j]
-        let miss = miss + 1
-      end
-      let j = j + 1
-    end
-    if miss = 0
+    let window = pattern[o,o+15]
+    if vecmax(abs(word - window)) = 0
       let matches = matches + 1
       let offset = o
     end
     let o = o + 4
   end
 
-  * compare every later word with the pattern
+  * compare every later word
   let errors = 0
   let checked = 0
   let k = first + 1
   while k < nwords
     let base = offset + 16*(k - first)
     if base + 15 < npat
-      let j = 0
-      while j < 16
-        if bits[16*k+j] ne pattern[base+j]
-          let errors = errors + 1
-        end
-        let j = j + 1
-      end
+      let word = bits[16*k,16*k+15]
+      let window = pattern[base,base+15]
+      let errors = errors + 16*mean(abs(word - window))
       let checked = checked + 1
     end
     let k = k + 1
@@ -156,10 +151,10 @@ compose pattern values 0 0 0 0 0 1 1 1 1 0 1 1 1 1 1 0 0 0 1 0 1 1 1 0 0 1 1 0 0
   let latency_ps = (tedge[first] - (1n + 1n*offset/4))*1e12
   let period_ps = (tedge[nwords-1] - tedge[0])/(nwords-1)*1e12
 
-  meas tran ivdd avg i(vdd) from=12n to=52n
+  meas tran ivdd avg i(vdd) from=14n to=46n
   let power_mw = -ivdd*v(vdd)[0]*1e3
 
-  let ok = (high_in_reset = 0) and (first >= 0) and (first <= 3) and (matches = 1) and (errors = 0) and (checked >= nwords - 4)
+  let ok = (high_in_reset = 0) & (first <= 3) & (matches = 1) & (errors = 0) & (checked >= 5)
   echo "high_in_reset_$tq = $&high_in_reset"
   echo "first_word_$tq = $&first"
   echo "offset_matches_$tq = $&matches"

@@ -1,0 +1,74 @@
+"""Lane bench helpers"""
+import importlib.util
+import pathlib
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("lane", ROOT / "benches" / "lane.py")
+lane = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lane)
+
+FREQ = np.arange(1, 2001) * 10e6
+CENTRE = (lane.UI + lane.TX_EDGE) / 2
+
+
+def test_pi_code_map_quadrants():
+    assert lane.pi_controls(0) == (0, 0, 0)
+    assert lane.pi_controls(5) == (0, 0, 5)
+    assert lane.pi_controls(16) == (1, 0, 16)
+    assert lane.pi_controls(20) == (1, 0, 12)
+    assert lane.pi_controls(32) == (1, 1, 0)
+    assert lane.pi_controls(40) == (1, 1, 8)
+    assert lane.pi_controls(48) == (0, 1, 16)
+    assert lane.pi_controls(63) == (0, 1, 1)
+    assert lane.pi_controls(64) == lane.pi_controls(0)
+
+
+def test_pi_steps_move_one_unit_and_flip_at_zero_weight():
+    # a select line flips only after the unit step has left its bank with no weight
+    for code in range(64):
+        sa0, sb0, w0 = lane.pi_controls(code)
+        sa1, sb1, w1 = lane.pi_controls(code + 1)
+        assert abs(w1 - w0) == 1, code
+        if sa0 != sa1:
+            assert w1 == 16, f"bank A flips under load at code {code}"
+        if sb0 != sb1:
+            assert w1 == 0, f"bank B flips under load at code {code}"
+        assert not (sa0 != sa1 and sb0 != sb1), code
+
+
+def test_pulse_eye_flat_channel():
+    height, t_opt = lane.pulse_eye(FREQ, np.full(FREQ.size, 0.5 + 0j))
+    assert height == pytest.approx(0.8, rel=0.01)
+    assert t_opt == pytest.approx(CENTRE, abs=30e-12)
+
+
+def test_pulse_eye_delay_moves_sample_time():
+    delay = 1e-9
+    height, t_opt = lane.pulse_eye(FREQ, 0.5 * np.exp(-2j * np.pi * FREQ * delay))
+    assert height == pytest.approx(0.8, rel=0.01)
+    assert t_opt == pytest.approx(CENTRE + delay, abs=30e-12)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_pulse_eye_one_cursor_either_side(sign):
+    # a cursor one UI after (post) or before (pre) the main one of 0.5
+    h = 0.5 + 0.1 * np.exp(-2j * np.pi * FREQ * sign * lane.UI)
+    height, _ = lane.pulse_eye(FREQ, h)
+    assert height == pytest.approx(1.6 * (0.5 - 0.1), rel=0.02)
+
+
+def test_pulse_eye_inverted_channel_reads_closed():
+    height, _ = lane.pulse_eye(FREQ, np.full(FREQ.size, -0.5 + 0j))
+    assert height < 0
+
+
+def test_pulse_eye_rejects_bad_input():
+    with pytest.raises(ValueError):
+        lane.pulse_eye(FREQ[:1], np.array([0.5 + 0j]))
+    with pytest.raises(ValueError):
+        lane.pulse_eye(FREQ, np.full(FREQ.size - 1, 0.5 + 0j))
+    with pytest.raises(ValueError):
+        lane.pulse_eye(FREQ, np.full(FREQ.size, np.nan + 0j))

@@ -1,0 +1,51 @@
+# Design failures
+
+Each entry is something that did not work while the lane was built, with its cause and the fix that was made.
+
+## Channel
+
+**scikit-rf ignored the line impedance.** In scikit-rf 2.3 the `Z0` argument of `DefinedGammaZ0` is deprecated and has no effect, so every line was silently 50 ohm. The deprecation warning showed it. Fix: pass `z0` for the line and `z0_port` for the ports.
+
+**Equal ladder sections put the 1 GHz loss out of range.** Fourteen equal sections reflected in phase at multiples of 0.77 GHz. The netlist lost 14.30 dB at 1 GHz and rippled by up to 2 dB below 2 GHz. Fix: taper the section lengths by 20 % and use five skin and five dielectric branches, which gives 13.97 dB and a 0.50 % pulse error.
+
+**Too much capacitance in the lumped sections.** With only 94 % of C in the lossless segments, each section reflected more and the netlist was 0.86 dB off at 1 GHz. Fix: carry 96 % of C in the segments, which balances the skin inductance near 1 GHz.
+
+**Spreading branches over more section groups.** Dealing the loss branches over three to six groups of sections made neighbouring sections unlike each other, and the pulse error rose to 2 to 3 %. Fix: two groups at most.
+
+## Measurement code
+
+**Strict time check failed on real waveforms.** ngspice `wrdata` prints repeated time points after breakpoints, even at `numdgt=10`. Fix: accept non-decreasing time and keep the last sample of each repeated point.
+
+**Duty-cycle check that could never fire.** A check for one falling crossing per period can't fail because crossings alternate, and a 20 ps glitch gave a wrong duty. Fix: reject any period more than 20 % off the median.
+
+## CTLE
+
+**High-pass capacitor fed from the gate side of the DC switch.** The high-pass resistor loaded the 1 kohm transmission gate, which cost 2.7 dB at 1 GHz and gave negative peaking at code 0. Fix: take the high-pass path straight from the pins with its own switch.
+
+**Cal switch at the common mode too slow.** A transmission gate at vcm has about 1 kohm and its own R C of 13 to 17 ps, so R_on x C_gate <= 10 ps and the 100 fF input budget can't both hold. Fix on the high-pass path: an NMOS switch on a node held at vss between two coupling caps, with full gate drive. The DC path stays at about 70 ps at slow (listed as open in the review table).
+
+**High-pass corner sized against one capacitor.** The resistor was sized against the second cap alone, so the corner landed near 400 MHz and the path lost 2.2 dB at slow. Fix: size it against the series pair.
+
+**One-stage CMFB amplifiers had too little loop gain.** The boost stage's loop gave 16 dB and 12 mV of error at slow, and the mid-band and buffer loops 5 to 9 dB, because the error amplifier's mirror node sat well below the control voltage the correction devices need. Fix: a second inverter stage with a Miller capacitor in each loop, for 34 to 40 dB and 60 to 75 degrees.
+
+**Systematic common-mode error of 9 mV at slow in the mid-band loop.** With 2 um PMOS loads the error amplifier's mirror node sat 160 mV below its output. Fix: 4 um loads, error now 2.8 mV or less.
+
+**Mid-band first cut lost 2.2 dB at DC.** Output conductance of the gm cells and correction inverters and the source-switch drop. Fix: gm cells 1.2 to 1.4 times the load units.
+
+**Buffer needed five load units per side.** Plain diode loads needed that much current to reach 2.5 GHz into 120 fF at slow. Fix: a 2.4 kohm gate resistor in the load (active inductor), 35 % less current.
+
+**Miller neutralisation did not lower the input capacitance.** The stage's phase lag at 1 GHz turns the Miller term mostly into a conductance there. The capacitors were removed.
+
+**Active-inductor peaking over corners.** A fixed rppd gate resistor tuned for slow over-peaks at fast (34 % overshoot on an ideal pulse into the mid-band stage and buffer). An NMOS pass-gate resistor meant to track gm made slow worse and fast no better, so the rppd stayed. Still open.
+
+## Lane bench
+
+**Differential AC source drove common mode.** `ac -0.5 180` is +0.5, so both TX sides moved together and the CTLE scan saw no signal. Fix: `ac 0.5 180` on the negative side.
+
+**Stand-in lane stalled on an ideal test channel.** A temporary channel of ideal `T` lines with short delays and a stand-in deserialiser of XSPICE flops ran more than 12 minutes for 16 ns, with time steps shrinking. The transistor lane on the same ideal channel needed 6.6 Newton iterations per step against 2.2 on the ladder channel. Fix: the lane always runs on the generated ladder channel.
+
+**Waveform file of 200 MB.** `wrdata` at every time point with every node saved used 1 GB of memory. Fix: `.save` only the measured nodes and `linearize` to a 4 ps grid before writing.
+
+**Overlapping PWL points at the first TX bit.** The first transition started at the same time as the common-mode hold point, and ngspice warned of non-increasing PWL time. Fix: drop a start point that equals the previous one.
+
+**Peak-distortion sample time at the edge of the flat top.** A flat-topped pulse gives equal eye heights over 400 ps, and the first maximum was taken, 125 ps early. Fix: take the centre of the plateau around the best phase.
