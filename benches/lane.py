@@ -27,7 +27,8 @@ LEVELS = ["ctle", "rx_afe", "rx_clk", "rx_lane"]
 TX_EMF = 1.6            # Vppd, 800 mVppd into a matched load
 TX_EDGE = 60e-12 / 0.6  # full ramp of a 60 ps 20-80 % edge
 CLOCK_EMF = 1.2         # Vppd, 600 mVppd into the 100 ohm termination
-CLOCK_EDGE = 80e-12 / 0.6
+CLOCK_EDGE_2080 = 80e-12
+CLOCK_FADE = 200e-12
 COMMON_MODE = 0.6
 T_START = 1e-9          # sources hold their common mode until here
 RESET_RELEASE = 3e-9
@@ -126,25 +127,20 @@ class Lane:
                 "rtxp txp_src txp 50\nrtxn txn_src txn 50\n")
 
     def clock_sources(self, stop):
-        """I and Q at 1 GHz, 50 ohm per side, at common mode through the operating point."""
+        """I and Q at 1 GHz, 50 ohm per side, at common mode through the operating point.
+
+        Each side is tanh(k sin) about the common mode, with k set for 80 ps 20-80 % edges, faded in
+        over the first nanosecond. Smooth edges carry no breakpoints, which halves the lane's time steps
+        against PWL clocks.
+        """
         amplitude = CLOCK_EMF / 4
+        sharpness = math.atanh(0.6) / math.sin(math.pi * CLOCK_EDGE_2080 / CLOCK_PERIOD)
+        fade = f"0.5*(1+tanh((time-{T_START:.4e})/{CLOCK_FADE:.4e}))"
         text = ""
         for name, first in (("i", I_CLOCK_RISE), ("q", I_CLOCK_RISE + CLOCK_PERIOD / 4)):
-            points_p = [(0, COMMON_MODE), (T_START, COMMON_MODE)]
-            points_n = [(0, COMMON_MODE), (T_START, COMMON_MODE)]
-            # first edge is a falling half swing, so the clock is low before its first rise
-            t = first - CLOCK_PERIOD / 2
-            level = 0.0
-            target = -amplitude
-            while t < stop + CLOCK_PERIOD:
-                if t - CLOCK_EDGE / 2 > T_START:
-                    points_p += [(t - CLOCK_EDGE / 2, COMMON_MODE + level), (t + CLOCK_EDGE / 2, COMMON_MODE + target)]
-                    points_n += [(t - CLOCK_EDGE / 2, COMMON_MODE - level), (t + CLOCK_EDGE / 2, COMMON_MODE - target)]
-                    level = target
-                target = -target if level != 0 else amplitude
-                t += CLOCK_PERIOD / 2
-            text += (f"vck{name}p ck{name}p_src 0 {self.pwl(points_p)}\n"
-                     f"vck{name}n ck{name}n_src 0 {self.pwl(points_n)}\n"
+            wave = f"tanh({sharpness:.5f}*sin({2 * math.pi / CLOCK_PERIOD:.6e}*(time-{first:.6e})))"
+            text += (f"bck{name}p ck{name}p_src 0 v={COMMON_MODE}+{amplitude}*{fade}*{wave}\n"
+                     f"bck{name}n ck{name}n_src 0 v={COMMON_MODE}-{amplitude}*{fade}*{wave}\n"
                      f"rck{name}p ck{name}p_src ck{name}p 50\nrck{name}n ck{name}n_src ck{name}n 50\n")
         return text
 
@@ -192,28 +188,28 @@ class Lane:
                 best = (code, height, t_opt)
         return best
 
-    def clock_delay(self):
-        """Delay from the I clock's rising crossing to ckd at data code 0, from a clock-path transient."""
-        print("lane: clock path delay at interpolator code 0", flush=True)
-        stop = 24e-9
-        deck = self.preamble("lane clock delay")
+    def clock_delay(self, code):
+        """Delay from the I clock's rising crossing to ckd at one data code, from a clock-path transient."""
+        print(f"lane: clock path delay at interpolator code {code}", flush=True)
+        stop = 12e-9
+        deck = self.preamble(f"lane clock delay code {code}")
         deck += self.clock_sources(stop)
-        deck += self.control_sources(0, 0)
+        deck += self.control_sources(0, code)
         ports = (["ckip", "ckin", "ckqp", "ckqn", "sad", "sbd"] + bus("wd", 16) + ["sae", "sbe"] + bus("we", 16)
                  + ["ckd", "ckdb", "cke", "ckeb", "vdd", "0"])
         deck += "xclk " + " ".join(ports) + " rx_clk\n"
         deck += "".join(f"cl_{n} {n} 0 60f\n" for n in ("ckd", "ckdb", "cke", "ckeb"))
         deck += ".save v(ckd) v(ckip) v(ckin)\n"
-        deck += f".tran 2p {stop} 0 50p\n.control\nrun\nwrdata clock.txt v(ckd) v(ckip,ckin)\nquit\n.endc\n.end\n"
-        spice.run(deck, self.workdir, "clock_delay")
+        deck += f".tran 2p {stop} 0 50p\n.control\nrun\nlinearize\nwrdata clock.txt v(ckd) v(ckip,ckin)\nquit\n.endc\n.end\n"
+        spice.run(deck, self.workdir, f"clock_delay_{code}")
         wave = spice.read_wrdata(self.workdir / "clock.txt", ["ckd", "cki"])
         t = wave["scale"]
-        rise_ckd = rising_after(t, wave["ckd"], self.vdd / 2, t_min=stop - 6e-9)
-        rise_i = rising_after(t, wave["cki"], 0.0, t_min=stop - 7e-9)
+        rise_ckd = rising_after(t, wave["ckd"], self.vdd / 2, t_min=stop - 4e-9)
+        rise_i = rising_after(t, wave["cki"], 0.0, t_min=stop - 5e-9)
         if len(rise_ckd) < 2 or len(rise_i) < 2:
             raise RuntimeError("clock path gave no running ckd")
         delay = (rise_ckd[-1] - rise_i[rise_i < rise_ckd[-1]][-1]) % CLOCK_PERIOD
-        print(f"lane:   ckd lags the I clock by {delay * 1e12:.1f} ps at code 0", flush=True)
+        print(f"lane:   ckd lags the I clock by {delay * 1e12:.1f} ps at code {code}", flush=True)
         return delay
 
     def lane_run(self, bits, ctle_code, pi_code, stop, name):
@@ -254,7 +250,11 @@ class Lane:
         sampled = measure.sample_bus(t[keep], digital, wave["clk250"][keep], self.vdd, 0.0)
         words = np.array([sampled[f"dout{k}"] for k in range(8)]).T
         received = measure.words_to_bits(words)
-        errors, checked, rotation = measure.compare_bits(received, prbs.prbs7_period(), PATTERN_BITS)
+        # fewer than the pattern's bits is a figure of its own (prbs_bits), not a crash
+        errors, checked, rotation = measure.compare_bits(received, prbs.prbs7_period(), 1)
+        if checked < PATTERN_BITS:
+            print(f"lane:   only {checked} bits reached the words, fewer than the {PATTERN_BITS} of the pattern",
+                  flush=True)
         if self.stand_ins:
             # behavioural stand-ins draw little or no supply current
             energy = float("nan")
@@ -362,30 +362,22 @@ def main():
     flight = lane.channel_info["flight_time_s"]
     ctle_code, pulse_height, t_opt = lane.ctle_scan()
     print(f"lane: no training logic yet; the bench picked CTLE code {ctle_code} by its own AC scan", flush=True)
-    clock_delay = lane.clock_delay()
-    # bit k is sampled best at T_START + k UI + t_opt; ckd rises at I_CLOCK_RISE + delay + code step
-    target = (T_START + t_opt - I_CLOCK_RISE - clock_delay) % UI
-    pi_code = int(round(target / PI_STEP)) % 64
+    # bit k is sampled best at T_START + k UI + t_opt; ckd rises at I_CLOCK_RISE + delay(code)
+    delay = lane.clock_delay(0)
+    pi_code = int(round(((T_START + t_opt - I_CLOCK_RISE - delay) % UI) / PI_STEP)) % 64
+    delay = lane.clock_delay(pi_code)
+    residual = ((T_START + t_opt - I_CLOCK_RISE - delay) + UI / 2) % UI - UI / 2
+    pi_code = (pi_code + int(round(residual / PI_STEP))) % 64
+    print(f"lane: no training logic yet; the bench picked interpolator code {pi_code} by its own clock-path runs",
+          flush=True)
 
-    stop = T_START + flight + (WARMUP_UI + PATTERN_BITS) * UI + lane.deser_latency + 4 * CLOCK_PERIOD * 2
+    stop = T_START + flight + (WARMUP_UI + PATTERN_BITS) * UI + lane.deser_latency + 4 * CLOCK_PERIOD
     n_bits = int(math.ceil(stop / UI)) + 2
     bits = prbs.prbs7(n_bits)
-    # one correction of the sampling phase, from the eye measured in the first run
-    result = None
-    for attempt in range(2):
-        wave = lane.lane_run(bits, ctle_code, pi_code, stop, f"lane_{attempt}")
-        result = lane.evaluate(wave, bits, flight)
-        print(f"lane:   sampling phase error {result['phase_error'] * 1e12:.1f} ps, "
-              f"{result['errors']} errors in {result['checked']} bits", flush=True)
-        if math.isnan(result["phase_error"]):
-            print("lane:   the eye is closed, so the sampling phase can't be corrected", flush=True)
-            break
-        steps = int(round(-result["phase_error"] / PI_STEP))
-        if attempt == 1 or abs(steps) <= 1:
-            break
-        pi_code = (pi_code + steps) % 64
-        print(f"lane: the bench moves the data interpolator to code {pi_code} and reruns", flush=True)
-    print(f"lane: no training logic yet; the bench picked interpolator code {pi_code} by its own runs", flush=True)
+    wave = lane.lane_run(bits, ctle_code, pi_code, stop, "lane")
+    result = lane.evaluate(wave, bits, flight)
+    print(f"lane:   {result['errors']} errors in {result['checked']} bits, sampling phase "
+          f"{result['phase_error'] * 1e12:.1f} ps from the eye centre", flush=True)
 
     eye = result["eye"]
     figures = {

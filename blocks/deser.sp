@@ -22,7 +22,7 @@ xskp1 sk_x sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.
 xskp2 s ckp sk_x vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xskn2 s ckn sk_y vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xskn1 sk_y sb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* output, 1u/2u: 10 fF of route and logic input in about 30 ps
+* output, 1u/2u: 5 fF logic input plus route, or the next flop
 xqon q s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xqop q s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends deser_dff
@@ -52,7 +52,7 @@ xskp1 sk_x sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.
 xskp2 s ckp sk_x vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xskn2 s ckn sk_y vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xskn1 sk_y sb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* output, 1u/2u: 10 fF of route and logic input in about 30 ps
+* output, 1u/2u: 5 fF logic input plus route, or the next flop
 xqon q sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xqop q sb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends deser_dffi
@@ -84,7 +84,7 @@ xskp1 sk_x sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.
 xskp2 s ckp sk_x vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xskn2 s ckn sk_y vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xskn1 sk_y sb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* output, 1u/2u: 10 fF of route and logic input in about 30 ps
+* output, 1u/2u: 5 fF logic input plus route, or the next flop
 xqon q s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xqop q s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends deser_dffr
@@ -92,7 +92,7 @@ xqop q s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.
 .subckt deser d0 d1 e0 e1 ckd ckdb cke ckeb rstn dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 eout0 eout1 eout2 eout3 eout4 eout5 eout6 eout7 clk250 vdd vss
 
 * clock inputs
-* 1u/2u first stage keeps the PI load near 4 fF, 2u/4u second stage drives about 40 fF of flops and route
+* 1u/2u first stage keeps the PI load to 3u of gate, 2u/4u second stage drives 12 flops and the route
 xbckd1n ckd_n ckd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xbckd1p ckd_n ckd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xbckd2n ckd_i ckd_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -186,10 +186,26 @@ xa_e0 e0 ckd_i ckdb_i a_e0 vdd vss deser_dffi
 * second retime on ckd
 * On ckd, d0 is one period ahead of the other three streams, so it takes one more stage.
 xb_d0 a_d0 ckd_i ckdb_i b_d0 vdd vss deser_dff
-xc_d0 b_d0 ckd_i ckdb_i c_d0 vdd vss deser_dff
-xc_e0 a_e0 ckd_i ckdb_i c_e0 vdd vss deser_dff
-xc_d1 a_d1 ckd_i ckdb_i c_d1 vdd vss deser_dff
+xc_d0 h_d0 ckd_i ckdb_i c_d0 vdd vss deser_dff
+xc_e0 h_e0 ckd_i ckdb_i c_e0 vdd vss deser_dff
+xc_d1 h_d1 ckd_i ckdb_i c_d1 vdd vss deser_dff
 xc_e1 a_e1 ckd_i ckdb_i c_e1 vdd vss deser_dff
+
+* hold buffers
+* c_d0, c_e0 and c_d1 shift on the same ckd edge that launches their data, so their hold margin is only the
+* launching clk-to-q (75 ps at fast). Two inverters with 0.26u channels add about 65 ps there.
+xhb1_d0n hn_d0 b_d0 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xhb1_d0p hn_d0 b_d0 vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xhb2_d0n h_d0 hn_d0 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xhb2_d0p h_d0 hn_d0 vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xhb1_e0n hn_e0 a_e0 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xhb1_e0p hn_e0 a_e0 vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xhb2_e0n h_e0 hn_e0 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xhb2_e0p h_e0 hn_e0 vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xhb1_d1n hn_d1 a_d1 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xhb1_d1p hn_d1 a_d1 vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xhb2_d1n h_d1 hn_d1 vss vss sg13_lv_nmos w=0.3u l=0.26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xhb2_d1p h_d1 hn_d1 vdd vdd sg13_lv_pmos w=0.5u l=0.26u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * 1:4 per stream
 * e and o take alternate samples on the two 500 MHz phases, f puts e beside o, pf and po hold that pair

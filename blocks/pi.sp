@@ -1,11 +1,18 @@
 * pi quadrature phase interpolator
 .subckt pi ck0 ck90 ck180 ck270 sa sb w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 ck ckb vdd vss
 
-* select complements
+* select buffers
+* Both polarities of sa and sb are rebuilt here so that the mux sees the same drive on either setting.
 xmsabn sab sa vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, small
 xmsabp sab sa vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ static, small
+xmsatn sat sab vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, small
+xmsatp sat sab vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ static, small
 xmsbbn sbb sb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, small
 xmsbbp sbb sb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ static, small
+xmsbtn sbt sbb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, small
+xmsbtp sbt sbb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ static, small
+
+* weight complements
 xmw0bn w0b w0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, small
 xmw0bp w0b w0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ static, small
 xmw1bn w1b w1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static, small
@@ -40,29 +47,35 @@ xmw15bn w15b w15 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28
 xmw15bp w15b w15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ static, small
 
 * bank muxes
-xmma0pc ma0_p ck0 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 3x below the line resistor
-xmma0pe dna sa ma0_p vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ same as its clock device
-xmma0ne dna sab ma0_n vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as its clock device
-xmma0nc ma0_n ck0 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 3x below the line resistor
-xmma1pc ma1_p ck180 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 3x below the line resistor
-xmma1pe dna sab ma1_p vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ same as its clock device
-xmma1ne dna sa ma1_n vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as its clock device
-xmma1nc ma1_n ck180 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 3x below the line resistor
-xmmb0pc mb0_p ck90 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 3x below the line resistor
-xmmb0pe dnb sb mb0_p vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ same as its clock device
-xmmb0ne dnb sbb mb0_n vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as its clock device
-xmmb0nc mb0_n ck90 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 3x below the line resistor
-xmmb1pc mb1_p ck270 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 3x below the line resistor
-xmmb1pe dnb sbb mb1_p vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ same as its clock device
-xmmb1ne dnb sb mb1_n vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as its clock device
-xmmb1nc mb1_n ck270 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 3x below the line resistor
+xmma0pc ma0_p ck0 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives one inverter gate
+xmma0pe ma sat ma0_p vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as its clock device
+xmma0ne ma sab ma0_n vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as its clock device
+xmma0nc ma0_n ck0 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives one inverter gate
+xmma1pc ma1_p ck180 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives one inverter gate
+xmma1pe ma sab ma1_p vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as its clock device
+xmma1ne ma sat ma1_n vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as its clock device
+xmma1nc ma1_n ck180 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives one inverter gate
+xmmb0pc mb0_p ck90 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives one inverter gate
+xmmb0pe mb sbt mb0_p vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as its clock device
+xmmb0ne mb sbb mb0_n vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as its clock device
+xmmb0nc mb0_n ck90 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives one inverter gate
+xmmb1pc mb1_p ck270 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ drives one inverter gate
+xmmb1pe mb sbb mb1_p vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as its clock device
+xmmb1ne mb sbt mb1_n vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as its clock device
+xmmb1nc mb1_n ck270 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ drives one inverter gate
+
+* line drivers
+xmmadn dna ma vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ a fifth of the line resistor
+xmmadp dna ma vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2x nmos
+xmmbdn dnb mb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ a fifth of the line resistor
+xmmbdp dnb mb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2x nmos
 
 * line filters
 * The bank lines are slowed by a resistor and a MIM cap rather than by weak drivers, because the
-* RC time constant holds within about 20 % over the corners and keeps the blend linear.
-xrla dna lna vss rppd w=1u l=10u $ 2.8k, tau about 0.3 ns with the line load
-xrlb dnb lnb vss rppd w=1u l=10u $ 2.8k
-xcla lna vss cap_cmim w=6u l=6u $ 54 fF, as much again as the unit gates
+* product of rppd and MIM moves only about 20 % over the corners and the blend stays linear.
+xrla dna lna vss rppd w=1u l=5.2u $ 1.45k, about 0.2 ns with the line load
+xrlb dnb lnb vss rppd w=1u l=5.2u $ 1.45k
+xcla lna vss cap_cmim w=6u l=6u $ 54 fF, about as much as the unit gates
 xclb lnb vss cap_cmim w=6u l=6u $ 54 fF
 
 * interpolating units
@@ -200,26 +213,27 @@ xmsn sq mix vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68
 xmsp sq mix vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2x nmos for a mid-rail trip
 
 * split into true and complement
-xm1an even1 sq vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as the squarer
-xm1ap even1 sq vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2x nmos
-xmtn odd1 vdd sq vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ pass gate, delay close to one inverter
-xmtp odd1 vss sq vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ pass gate
-xm2an odd2 even1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as the squarer
-xm2ap odd2 even1 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2x nmos
-xm2bn even2 odd1 vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as the squarer
-xm2bp even2 odd1 vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2x nmos
+* The inverter path is made slower than the pass-gate path so that both arrive together.
+xmian ia sq vss vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u $ slowed to match the pass gate
+xmiap ia sq vdd vdd sg13_lv_pmos w=1.4u l=0.13u ad=0.476p as=0.476p pd=3.48u ps=3.48u $ 2x nmos
+xmpan pa vdd sq vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ pass gate, always on
+xmpap pa vss sq vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ pass gate, always on
+xmibn ib ia vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as the squarer
+xmibp ib ia vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2x nmos
+xmpbn pb pa vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as the squarer
+xmpbp pb pa vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 2x nmos
 
 * output drivers
-xmckn ck odd2 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 70 fF of load in about 25 ps
-xmckp ck odd2 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2x nmos
-xmcbn ckb even2 vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 70 fF of load in about 25 ps
-xmcbp ckb even2 vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2x nmos
+xmckn ck pb vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 70 fF of load in about 25 ps
+xmckp ck pb vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2x nmos
+xmcbn ckb ib vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 70 fF of load in about 25 ps
+xmcbp ckb ib vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 2x nmos
 
 * cross-coupled keepers align the pairs
-xmkodd2n even2 odd2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half of the stage it couples
-xmkodd2p even2 odd2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of the stage it couples
-xmkeven2n odd2 even2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half of the stage it couples
-xmkeven2p odd2 even2 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of the stage it couples
+xmkibn pb ib vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half of the stage it couples
+xmkibp pb ib vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of the stage it couples
+xmkpbn ib pb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ half of the stage it couples
+xmkpbp ib pb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of the stage it couples
 xmkckn ckb ck vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ quarter of the driver
 xmkckp ckb ck vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ quarter of the driver
 xmkckbn ck ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ quarter of the driver

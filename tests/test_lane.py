@@ -72,3 +72,34 @@ def test_pulse_eye_rejects_bad_input():
         lane.pulse_eye(FREQ, np.full(FREQ.size - 1, 0.5 + 0j))
     with pytest.raises(ValueError):
         lane.pulse_eye(FREQ, np.full(FREQ.size, np.nan + 0j))
+
+
+def _clock_sides(text, name):
+    # evaluate the bench's B-source expressions of one clock pair with numpy
+    lines = {line.split()[0]: line.split("v=", 1)[1] for line in text.splitlines() if line.startswith("bck")}
+    t = np.arange(0, 6e-9, 0.1e-12)
+    env = {"tanh": np.tanh, "sin": np.sin, "time": t}
+    return t, eval(lines[f"bck{name}p"], env), eval(lines[f"bck{name}n"], env)
+
+
+def test_clock_source_edges_and_phases():
+    bench = lane.Lane.__new__(lane.Lane)
+    text = bench.clock_sources(6e-9)
+    t, p, n = _clock_sides(text, "i")
+    diff = p - n
+    assert np.allclose(p + n, 2 * lane.COMMON_MODE)
+    assert abs(diff[t < 0.2e-9]).max() < 1e-3
+    late = t > 3e-9
+    swing = diff[late].max() - diff[late].min()
+    assert swing == pytest.approx(lane.CLOCK_EMF, rel=0.02)
+    low, high = diff[late].min() + 0.2 * swing, diff[late].min() + 0.8 * swing
+    t_late, d_late = t[late], diff[late]
+    t20 = t_late[np.argmax(d_late > low)]
+    t80 = t_late[np.argmax(d_late > high)]
+    assert t80 - t20 == pytest.approx(80e-12, abs=3e-12)
+    rising = t_late[1:][(d_late[:-1] <= 0) & (d_late[1:] > 0)]
+    assert (rising[0] - lane.I_CLOCK_RISE) % lane.CLOCK_PERIOD == pytest.approx(0, abs=1e-12)
+    tq, pq, nq = _clock_sides(text, "q")
+    dq = (pq - nq)[late]
+    rising_q = t_late[1:][(dq[:-1] <= 0) & (dq[1:] > 0)]
+    assert (rising_q[0] - rising[0]) % lane.CLOCK_PERIOD == pytest.approx(lane.CLOCK_PERIOD / 4, abs=1e-12)

@@ -95,14 +95,13 @@ cl_clk250 clk250 0 10f
 .control
 save v(clk250) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(eout0)
 + v(eout1) v(eout2) v(eout3) v(eout4) v(eout5) v(eout6) v(eout7) v(xdut.a_d0) v(xdut.a_d1)
-+ v(xdut.a_e0) v(xdut.a_e1) v(xdut.b_d0) v(xdut.c250) v(xdut.c250b) v(xdut.c500) v(xdut.c500b)
-+ v(xdut.c_d0) v(xdut.c_d1) v(xdut.c_e0) v(xdut.c_e1) v(xdut.ckd_i) v(xdut.ckdb_i) v(xdut.e_d0)
-+ v(xdut.e_d1) v(xdut.e_e0) v(xdut.e_e1) v(xdut.f_d0) v(xdut.f_d1) v(xdut.f_e0) v(xdut.f_e1)
-+ v(xdut.o_d0) v(xdut.o_d1) v(xdut.o_e0) v(xdut.o_e1) v(xdut.pf_d0) v(xdut.pf_d1) v(xdut.pf_e0)
-+ v(xdut.pf_e1) v(xdut.po_d0) v(xdut.po_d1) v(xdut.po_e0) v(xdut.po_e1) v(xdut.q250n) v(xdut.q500n)
-+ v(xdut.a_d0) v(xdut.a_e0) v(xdut.a_d1) v(xdut.a_e1) v(vdd)
++ v(xdut.a_e0) v(xdut.a_e1) v(xdut.c250) v(xdut.c250b) v(xdut.c500) v(xdut.c500b) v(xdut.c_d0)
++ v(xdut.c_d1) v(xdut.c_e0) v(xdut.c_e1) v(xdut.ckd_i) v(xdut.ckdb_i) v(xdut.e_d0) v(xdut.e_d1)
++ v(xdut.e_e0) v(xdut.e_e1) v(xdut.f_d0) v(xdut.f_d1) v(xdut.f_e0) v(xdut.f_e1) v(xdut.h_d0)
++ v(xdut.h_d1) v(xdut.h_e0) v(xdut.o_d0) v(xdut.o_d1) v(xdut.o_e0) v(xdut.o_e1) v(xdut.pf_d0)
++ v(xdut.pf_d1) v(xdut.pf_e0) v(xdut.pf_e1) v(xdut.po_d0) v(xdut.po_d1) v(xdut.po_e0) v(xdut.po_e1)
++ v(xdut.q250n) v(xdut.q500n) v(vdd)
 setplot new
-let nsteps = 6
 
 * bracket ends per stream (d0 e0 d1 e1): late side passes at 250 ps and fails at 1000 ps,
 * early side passes at 60 ps and fails at -700 ps
@@ -191,7 +190,8 @@ foreach name d0 e0 d1 e1
   let k = k + 1
 end
 
-* windows of the later stages from one PRBS run out of reset
+* windows of the later stages from one PRBS run out of reset: the hold window runs from the clock edge
+* to the earliest data change after it, the setup window from the latest data change to the next edge
 alterparam td_d0=150p
 alterparam td_e0=150p
 alterparam td_d1=150p
@@ -206,230 +206,255 @@ let step = 5p
 let npts = length(time)
 let t_left = time[0,npts-2]
 
-  * second retime on ckd
-  meas tran t0 when v(xdut.ckd_i)=$&vth rise=1 from=16n
-  let per = 1n
-  let setup_min = 1
-  let hold_min = 1
-  foreach nd xdut.a_d0 xdut.a_e0 xdut.a_d1 xdut.a_e1 xdut.b_d0
-    let x = v($nd) - vth
-    let x0 = x[0,npts-2]
-    let x1 = x[1,npts-1]
-    let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
-    let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
-    let ph = tc - t0 - per*floor((tc - t0)/per)
-    let hold = vecmin(ph + 1 - crossing)
-    let setup = vecmin(per - ph + 1 - crossing)
-    if hold lt hold_min
-      let hold_min = hold
-    end
-    if setup lt setup_min
-      let setup_min = setup
-    end
+* second retime, half-period transfers from ckdb
+meas tran t0 when v(xdut.ckd_i)=$&vth rise=1 from=16n
+let per = 1n
+let setup_min = 1
+let hold_min = 1
+foreach nd xdut.a_d0 xdut.a_e1
+  let x = v($nd) - vth
+  let x0 = x[0,npts-2]
+  let x1 = x[1,npts-1]
+  let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
+  let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
+  let ph = tc - t0 - per*floor((tc - t0)/per)
+  let hold = vecmin(ph + 1 - crossing)
+  let setup = vecmin(per - ph + 1 - crossing)
+  if hold lt hold_min
+    let hold_min = hold
   end
-  let setup_ps = setup_min*1e12
-  let hold_ps = hold_min*1e12
-  echo "stage2_setup_window_ps = $&setup_ps"
-  echo "stage2_hold_window_ps = $&hold_ps"
-  * first 1:2 flop on c500
-  meas tran t0 when v(xdut.c500)=$&vth rise=1 from=16n
-  let per = 2n
-  let setup_min = 1
-  let hold_min = 1
-  foreach nd xdut.c_d0 xdut.c_e0 xdut.c_d1 xdut.c_e1
-    let x = v($nd) - vth
-    let x0 = x[0,npts-2]
-    let x1 = x[1,npts-1]
-    let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
-    let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
-    let ph = tc - t0 - per*floor((tc - t0)/per)
-    let hold = vecmin(ph + 1 - crossing)
-    let setup = vecmin(per - ph + 1 - crossing)
-    if hold lt hold_min
-      let hold_min = hold
-    end
-    if setup lt setup_min
-      let setup_min = setup
-    end
+  if setup lt setup_min
+    let setup_min = setup
   end
-  let setup_ps = setup_min*1e12
-  let hold_ps = hold_min*1e12
-  echo "demux_e_setup_window_ps = $&setup_ps"
-  echo "demux_e_hold_window_ps = $&hold_ps"
-  * second 1:2 flop on c500b
-  meas tran t0 when v(xdut.c500b)=$&vth rise=1 from=16n
-  let per = 2n
-  let setup_min = 1
-  let hold_min = 1
-  foreach nd xdut.c_d0 xdut.c_e0 xdut.c_d1 xdut.c_e1
-    let x = v($nd) - vth
-    let x0 = x[0,npts-2]
-    let x1 = x[1,npts-1]
-    let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
-    let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
-    let ph = tc - t0 - per*floor((tc - t0)/per)
-    let hold = vecmin(ph + 1 - crossing)
-    let setup = vecmin(per - ph + 1 - crossing)
-    if hold lt hold_min
-      let hold_min = hold
-    end
-    if setup lt setup_min
-      let setup_min = setup
-    end
+end
+let setup_ps = setup_min*1e12
+let hold_ps = hold_min*1e12
+echo "stage2_half_setup_window_ps = $&setup_ps"
+echo "stage2_half_hold_window_ps = $&hold_ps"
+* second retime, same-edge shifts behind the hold buffers
+meas tran t0 when v(xdut.ckd_i)=$&vth rise=1 from=16n
+let per = 1n
+let setup_min = 1
+let hold_min = 1
+foreach nd xdut.h_d0 xdut.h_e0 xdut.h_d1
+  let x = v($nd) - vth
+  let x0 = x[0,npts-2]
+  let x1 = x[1,npts-1]
+  let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
+  let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
+  let ph = tc - t0 - per*floor((tc - t0)/per)
+  let hold = vecmin(ph + 1 - crossing)
+  let setup = vecmin(per - ph + 1 - crossing)
+  if hold lt hold_min
+    let hold_min = hold
   end
-  let setup_ps = setup_min*1e12
-  let hold_ps = hold_min*1e12
-  echo "demux_o_setup_window_ps = $&setup_ps"
-  echo "demux_o_hold_window_ps = $&hold_ps"
-  * pair alignment on c500b
-  meas tran t0 when v(xdut.c500b)=$&vth rise=1 from=16n
-  let per = 2n
-  let setup_min = 1
-  let hold_min = 1
-  foreach nd xdut.e_d0 xdut.e_e0 xdut.e_d1 xdut.e_e1
-    let x = v($nd) - vth
-    let x0 = x[0,npts-2]
-    let x1 = x[1,npts-1]
-    let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
-    let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
-    let ph = tc - t0 - per*floor((tc - t0)/per)
-    let hold = vecmin(ph + 1 - crossing)
-    let setup = vecmin(per - ph + 1 - crossing)
-    if hold lt hold_min
-      let hold_min = hold
-    end
-    if setup lt setup_min
-      let setup_min = setup
-    end
+  if setup lt setup_min
+    let setup_min = setup
   end
-  let setup_ps = setup_min*1e12
-  let hold_ps = hold_min*1e12
-  echo "demux_f_setup_window_ps = $&setup_ps"
-  echo "demux_f_hold_window_ps = $&hold_ps"
-  * first 2:4 flop on c250
-  meas tran t0 when v(xdut.c250)=$&vth rise=1 from=16n
-  let per = 4n
-  let setup_min = 1
-  let hold_min = 1
-  foreach nd xdut.f_d0 xdut.f_e0 xdut.f_d1 xdut.f_e1 xdut.o_d0 xdut.o_e0 xdut.o_d1 xdut.o_e1
-    let x = v($nd) - vth
-    let x0 = x[0,npts-2]
-    let x1 = x[1,npts-1]
-    let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
-    let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
-    let ph = tc - t0 - per*floor((tc - t0)/per)
-    let hold = vecmin(ph + 1 - crossing)
-    let setup = vecmin(per - ph + 1 - crossing)
-    if hold lt hold_min
-      let hold_min = hold
-    end
-    if setup lt setup_min
-      let setup_min = setup
-    end
+end
+let setup_ps = setup_min*1e12
+let hold_ps = hold_min*1e12
+echo "stage2_shift_setup_window_ps = $&setup_ps"
+echo "stage2_shift_hold_window_ps = $&hold_ps"
+* first 1:2 flop on c500
+meas tran t0 when v(xdut.c500)=$&vth rise=1 from=16n
+let per = 2n
+let setup_min = 1
+let hold_min = 1
+foreach nd xdut.c_d0 xdut.c_e0 xdut.c_d1 xdut.c_e1
+  let x = v($nd) - vth
+  let x0 = x[0,npts-2]
+  let x1 = x[1,npts-1]
+  let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
+  let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
+  let ph = tc - t0 - per*floor((tc - t0)/per)
+  let hold = vecmin(ph + 1 - crossing)
+  let setup = vecmin(per - ph + 1 - crossing)
+  if hold lt hold_min
+    let hold_min = hold
   end
-  let setup_ps = setup_min*1e12
-  let hold_ps = hold_min*1e12
-  echo "word_p_setup_window_ps = $&setup_ps"
-  echo "word_p_hold_window_ps = $&hold_ps"
-  * output register on c250b
-  meas tran t0 when v(xdut.c250b)=$&vth rise=1 from=16n
-  let per = 4n
-  let setup_min = 1
-  let hold_min = 1
-  foreach nd xdut.pf_d0 xdut.pf_e0 xdut.pf_d1 xdut.pf_e1 xdut.po_d0 xdut.po_e0 xdut.po_d1 xdut.po_e1 xdut.f_d0 xdut.f_e0 xdut.f_d1 xdut.f_e1 xdut.o_d0 xdut.o_e0 xdut.o_d1 xdut.o_e1
-    let x = v($nd) - vth
-    let x0 = x[0,npts-2]
-    let x1 = x[1,npts-1]
-    let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
-    let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
-    let ph = tc - t0 - per*floor((tc - t0)/per)
-    let hold = vecmin(ph + 1 - crossing)
-    let setup = vecmin(per - ph + 1 - crossing)
-    if hold lt hold_min
-      let hold_min = hold
-    end
-    if setup lt setup_min
-      let setup_min = setup
-    end
+  if setup lt setup_min
+    let setup_min = setup
   end
-  let setup_ps = setup_min*1e12
-  let hold_ps = hold_min*1e12
-  echo "word_out_setup_window_ps = $&setup_ps"
-  echo "word_out_hold_window_ps = $&hold_ps"
-  * divide by 2 loop
-  meas tran t0 when v(xdut.ckdb_i)=$&vth rise=1 from=16n
-  let per = 1n
-  let setup_min = 1
-  let hold_min = 1
-  foreach nd xdut.q500n
-    let x = v($nd) - vth
-    let x0 = x[0,npts-2]
-    let x1 = x[1,npts-1]
-    let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
-    let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
-    let ph = tc - t0 - per*floor((tc - t0)/per)
-    let hold = vecmin(ph + 1 - crossing)
-    let setup = vecmin(per - ph + 1 - crossing)
-    if hold lt hold_min
-      let hold_min = hold
-    end
-    if setup lt setup_min
-      let setup_min = setup
-    end
+end
+let setup_ps = setup_min*1e12
+let hold_ps = hold_min*1e12
+echo "demux_e_setup_window_ps = $&setup_ps"
+echo "demux_e_hold_window_ps = $&hold_ps"
+* second 1:2 flop on c500b
+meas tran t0 when v(xdut.c500b)=$&vth rise=1 from=16n
+let per = 2n
+let setup_min = 1
+let hold_min = 1
+foreach nd xdut.c_d0 xdut.c_e0 xdut.c_d1 xdut.c_e1
+  let x = v($nd) - vth
+  let x0 = x[0,npts-2]
+  let x1 = x[1,npts-1]
+  let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
+  let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
+  let ph = tc - t0 - per*floor((tc - t0)/per)
+  let hold = vecmin(ph + 1 - crossing)
+  let setup = vecmin(per - ph + 1 - crossing)
+  if hold lt hold_min
+    let hold_min = hold
   end
-  let setup_ps = setup_min*1e12
-  let hold_ps = hold_min*1e12
-  echo "div2_setup_window_ps = $&setup_ps"
-  echo "div2_hold_window_ps = $&hold_ps"
-  * divide by 4 loop
-  meas tran t0 when v(xdut.c500)=$&vth rise=1 from=16n
-  let per = 2n
-  let setup_min = 1
-  let hold_min = 1
-  foreach nd xdut.q250n
-    let x = v($nd) - vth
-    let x0 = x[0,npts-2]
-    let x1 = x[1,npts-1]
-    let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
-    let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
-    let ph = tc - t0 - per*floor((tc - t0)/per)
-    let hold = vecmin(ph + 1 - crossing)
-    let setup = vecmin(per - ph + 1 - crossing)
-    if hold lt hold_min
-      let hold_min = hold
-    end
-    if setup lt setup_min
-      let setup_min = setup
-    end
+  if setup lt setup_min
+    let setup_min = setup
   end
-  let setup_ps = setup_min*1e12
-  let hold_ps = hold_min*1e12
-  echo "div4_setup_window_ps = $&setup_ps"
-  echo "div4_hold_window_ps = $&hold_ps"
-  * outputs at clk250
-  meas tran t0 when v(clk250)=$&vth rise=1 from=16n
-  let per = 4n
-  let setup_min = 1
-  let hold_min = 1
-  foreach nd dout0 eout0 dout1 eout1 dout2 eout2 dout3 eout3 dout4 eout4 dout5 eout5 dout6 eout6 dout7 eout7
-    let x = v($nd) - vth
-    let x0 = x[0,npts-2]
-    let x1 = x[1,npts-1]
-    let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
-    let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
-    let ph = tc - t0 - per*floor((tc - t0)/per)
-    let hold = vecmin(ph + 1 - crossing)
-    let setup = vecmin(per - ph + 1 - crossing)
-    if hold lt hold_min
-      let hold_min = hold
-    end
-    if setup lt setup_min
-      let setup_min = setup
-    end
+end
+let setup_ps = setup_min*1e12
+let hold_ps = hold_min*1e12
+echo "demux_o_setup_window_ps = $&setup_ps"
+echo "demux_o_hold_window_ps = $&hold_ps"
+* pair alignment on c500b
+meas tran t0 when v(xdut.c500b)=$&vth rise=1 from=16n
+let per = 2n
+let setup_min = 1
+let hold_min = 1
+foreach nd xdut.e_d0 xdut.e_e0 xdut.e_d1 xdut.e_e1
+  let x = v($nd) - vth
+  let x0 = x[0,npts-2]
+  let x1 = x[1,npts-1]
+  let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
+  let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
+  let ph = tc - t0 - per*floor((tc - t0)/per)
+  let hold = vecmin(ph + 1 - crossing)
+  let setup = vecmin(per - ph + 1 - crossing)
+  if hold lt hold_min
+    let hold_min = hold
   end
-  let setup_ps = setup_min*1e12
-  let hold_ps = hold_min*1e12
-  echo "outputs_setup_window_ps = $&setup_ps"
-  echo "outputs_hold_window_ps = $&hold_ps"
+  if setup lt setup_min
+    let setup_min = setup
+  end
+end
+let setup_ps = setup_min*1e12
+let hold_ps = hold_min*1e12
+echo "demux_f_setup_window_ps = $&setup_ps"
+echo "demux_f_hold_window_ps = $&hold_ps"
+* first 2:4 flop on c250
+meas tran t0 when v(xdut.c250)=$&vth rise=1 from=16n
+let per = 4n
+let setup_min = 1
+let hold_min = 1
+foreach nd xdut.f_d0 xdut.f_e0 xdut.f_d1 xdut.f_e1 xdut.o_d0 xdut.o_e0 xdut.o_d1 xdut.o_e1
+  let x = v($nd) - vth
+  let x0 = x[0,npts-2]
+  let x1 = x[1,npts-1]
+  let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
+  let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
+  let ph = tc - t0 - per*floor((tc - t0)/per)
+  let hold = vecmin(ph + 1 - crossing)
+  let setup = vecmin(per - ph + 1 - crossing)
+  if hold lt hold_min
+    let hold_min = hold
+  end
+  if setup lt setup_min
+    let setup_min = setup
+  end
+end
+let setup_ps = setup_min*1e12
+let hold_ps = hold_min*1e12
+echo "word_p_setup_window_ps = $&setup_ps"
+echo "word_p_hold_window_ps = $&hold_ps"
+* output register on c250b
+meas tran t0 when v(xdut.c250b)=$&vth rise=1 from=16n
+let per = 4n
+let setup_min = 1
+let hold_min = 1
+foreach nd xdut.pf_d0 xdut.pf_e0 xdut.pf_d1 xdut.pf_e1 xdut.po_d0 xdut.po_e0 xdut.po_d1 xdut.po_e1 xdut.f_d0 xdut.f_e0 xdut.f_d1 xdut.f_e1 xdut.o_d0 xdut.o_e0 xdut.o_d1 xdut.o_e1
+  let x = v($nd) - vth
+  let x0 = x[0,npts-2]
+  let x1 = x[1,npts-1]
+  let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
+  let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
+  let ph = tc - t0 - per*floor((tc - t0)/per)
+  let hold = vecmin(ph + 1 - crossing)
+  let setup = vecmin(per - ph + 1 - crossing)
+  if hold lt hold_min
+    let hold_min = hold
+  end
+  if setup lt setup_min
+    let setup_min = setup
+  end
+end
+let setup_ps = setup_min*1e12
+let hold_ps = hold_min*1e12
+echo "word_out_setup_window_ps = $&setup_ps"
+echo "word_out_hold_window_ps = $&hold_ps"
+* divide by 2 loop
+meas tran t0 when v(xdut.ckdb_i)=$&vth rise=1 from=16n
+let per = 1n
+let setup_min = 1
+let hold_min = 1
+foreach nd xdut.q500n
+  let x = v($nd) - vth
+  let x0 = x[0,npts-2]
+  let x1 = x[1,npts-1]
+  let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
+  let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
+  let ph = tc - t0 - per*floor((tc - t0)/per)
+  let hold = vecmin(ph + 1 - crossing)
+  let setup = vecmin(per - ph + 1 - crossing)
+  if hold lt hold_min
+    let hold_min = hold
+  end
+  if setup lt setup_min
+    let setup_min = setup
+  end
+end
+let setup_ps = setup_min*1e12
+let hold_ps = hold_min*1e12
+echo "div2_setup_window_ps = $&setup_ps"
+echo "div2_hold_window_ps = $&hold_ps"
+* divide by 4 loop
+meas tran t0 when v(xdut.c500)=$&vth rise=1 from=16n
+let per = 2n
+let setup_min = 1
+let hold_min = 1
+foreach nd xdut.q250n
+  let x = v($nd) - vth
+  let x0 = x[0,npts-2]
+  let x1 = x[1,npts-1]
+  let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
+  let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
+  let ph = tc - t0 - per*floor((tc - t0)/per)
+  let hold = vecmin(ph + 1 - crossing)
+  let setup = vecmin(per - ph + 1 - crossing)
+  if hold lt hold_min
+    let hold_min = hold
+  end
+  if setup lt setup_min
+    let setup_min = setup
+  end
+end
+let setup_ps = setup_min*1e12
+let hold_ps = hold_min*1e12
+echo "div4_setup_window_ps = $&setup_ps"
+echo "div4_hold_window_ps = $&hold_ps"
+* outputs at clk250
+meas tran t0 when v(clk250)=$&vth rise=1 from=16n
+let per = 4n
+let setup_min = 1
+let hold_min = 1
+foreach nd dout0 eout0 dout1 eout1 dout2 eout2 dout3 eout3 dout4 eout4 dout5 eout5 dout6 eout6 dout7 eout7
+  let x = v($nd) - vth
+  let x0 = x[0,npts-2]
+  let x1 = x[1,npts-1]
+  let crossing = ((x0*x1) le 0) & (x0 ne x1) & (t_left gt 16n)
+  let tc = t_left + step*x0/(x0 - x1 + (x0 eq x1))
+  let ph = tc - t0 - per*floor((tc - t0)/per)
+  let hold = vecmin(ph + 1 - crossing)
+  let setup = vecmin(per - ph + 1 - crossing)
+  if hold lt hold_min
+    let hold_min = hold
+  end
+  if setup lt setup_min
+    let setup_min = setup
+  end
+end
+let setup_ps = setup_min*1e12
+let hold_ps = hold_min*1e12
+echo "outputs_setup_window_ps = $&setup_ps"
+echo "outputs_hold_window_ps = $&hold_ps"
 .endc
 .end

@@ -143,6 +143,7 @@ let skew_ps = vecmax(abs(skew))
 let ckb_spread_ps = vecmax(ckb_spacing) - vecmin(ckb_spacing)
 let edge_spread_ps = vecmax(edge_spacing) - vecmin(edge_spacing)
 let edge_mean_ps = mean(edge_spacing)
+let ckb_mean_ps = mean(ckb_spacing)
 
 * data interpolator power over the sweep
 meas tran ipi avg i(vpi) from=8n to=136n
@@ -157,6 +158,7 @@ echo dnl_lsb = $&dnl_lsb
 echo delay_ps = $&delay_ps
 echo skew_ps = $&skew_ps
 echo ckb_spread_ps = $&ckb_spread_ps
+echo ckb_mean_ps = $&ckb_mean_ps
 echo edge_mean_ps = $&edge_mean_ps
 echo edge_spread_ps = $&edge_spread_ps
 echo pi_mw = $&pi_mw

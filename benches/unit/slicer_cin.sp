@@ -1,18 +1,18 @@
 * slicer input capacitance in both clock phases
 .include ../../blocks/slicer.sp
 
+* pick vcm for the corner from its supply
 .param vcm={vdd < 1.17 ? 0.58 : (vdd > 1.23 ? 0.65 : 0.6)}
-.param clklevel=0
 
-* supplies and clock held at one level
+* hold the clock at a level set from the control block
 vdd vdd 0 {vdd}
-vclk clk 0 {clklevel}
+vclk clk 0 0
 
-* small offset so the latch settles to a decided state
+* offset the input by 10 mV so the latch settles to one side
 vinp inp 0 dc {vcm+5m} ac 1
 vinn inn 0 dc {vcm-5m}
 
-* trim code +0
+* hold trim at code +0
 vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
@@ -29,12 +29,12 @@ op
 let tmp = v(vdd)
 set vsup = $&tmp
 
-* precharge phase, clock low
+* measure with clk low, both stages in reset
 ac lin 1 1g 1g
 let cin_precharge_ff = 1e15 * imag(-i(vinp)) / (2 * pi * 1e9)
 print cin_precharge_ff
 
-* evaluation phase, clock high and decided
+* measure with clk high after the decision, input pair in triode
 alter vclk dc = $vsup
 ac lin 1 1g 1g
 let cin_evaluate_ff = 1e15 * imag(-i(vinp)) / (2 * pi * 1e9)

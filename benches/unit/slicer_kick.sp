@@ -1,16 +1,17 @@
 * slicer kickback with an antiphase neighbour on the same inputs
 .include ../../blocks/slicer.sp
 
+* pick vcm for the corner from its supply
 .param vcm={vdd < 1.17 ? 0.58 : (vdd > 1.23 ? 0.65 : 0.6)}
 .param rsrc=400
 .param csrc=60f
 
-* supplies and antiphase clocks
+* drive supply and antiphase clocks
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 vclkb clkb 0 pulse({vdd} 0 0.5n 50p 50p 450p 1n)
 
-* buffer model, slow sine so both decisions change sign during the run
+* model the buffer output, with a slow sine so both slicers decide both ways
 vsp sp 0 sin({vcm} 10m 62.5meg)
 vsn sn 0 sin({vcm} -10m 62.5meg)
 rsp sp inp {rsrc}
@@ -18,7 +19,7 @@ rsn sn inn {rsrc}
 cinp inp 0 {csrc}
 cinn inn 0 {csrc}
 
-* trim code +0 on both slicers
+* hold trim at code +0 on both slicers
 vt0 trim0 0 0
 vt1 trim1 0 0
 vt2 trim2 0 0
@@ -26,8 +27,10 @@ vt3 trim3 0 0
 vt4 trim4 0 0
 vt5 trim5 0 0
 
+* place the slicer under test and its neighbour on the shared nodes
 xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd 0 slicer
 xnbr inp inn clkb trim0 trim1 trim2 trim3 trim4 trim5 qn qnb vdd 0 slicer
+* load every output like the deser flop and its route
 cq q 0 10f
 cqb qb 0 10f
 cqn qn 0 10f
@@ -36,7 +39,8 @@ cqnb qnb 0 10f
 .control
 tran 1p 19n 0 2p
 
-* differential error at the shared nodes against the source
+* compare the shared nodes with the source
+* The sine lags the 400 ohm and 60 fF by about 0.25 mV, which is left in kick_mv.
 let err = (v(inp) - v(inn)) - (v(sp) - v(sn))
 let cm = (v(inp) + v(inn)) / 2 - (v(sp) + v(sn)) / 2
 meas tran err_max max err from=3n to=19n
@@ -47,7 +51,7 @@ let kick_mv = 1000 * (abs(err_max) + abs(err_min) + abs(abs(err_max) - abs(err_m
 let kick_cm_mv = 1000 * (abs(cm_max) + abs(cm_min) + abs(abs(cm_max) - abs(cm_min))) / 2
 print kick_mv kick_cm_mv
 
-* decisions must follow the sine in both slicers
+* check that both slicers follow the sine
 let vhalf = v(vdd)[0] / 2
 meas tran q_rises when v(q)=$&vhalf rise=1 from=3n
 meas tran qn_rises when v(qn)=$&vhalf rise=1 from=3n
