@@ -3,7 +3,7 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
-.PHONY: all venv channel stand-ins lane lane-stand-ins unit signoff test clean
+.PHONY: all venv channel stand-ins lane lane17 lane-stand-ins lane-swaps unit signoff test clean
 
 all: test
 
@@ -44,3 +44,11 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# stretch: the same lane through the 17 dB channel
+lane17: venv
+	$(PYTHON) benches/lane.py --corner tt --channel ch17 --dir build/lane/ch17-tt
+
+# rerun the lane after each stand-in is swapped for its transistor block, table in doc/lane_bringup.md
+lane-swaps: venv
+	$(PYTHON) benches/swap_sequence.py --corner $(CORNER)

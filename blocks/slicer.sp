@@ -108,7 +108,7 @@ xmep4d enp4 trim5b ep4m vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1
 * vref is an inverter at its own trip point, 20 to 40 mV above vcm, so the unit current follows the input pair
 * over the corners. Keep the decoupling small: a larger one takes many cycles to settle after a code change.
 xmrefn vref vref vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.15u: minimum width, a few uA
-xmrefp vref vref vdd vdd sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u $ 0.9u: sets vref and with it the 2 mV LSB at slow
+xmrefp vref vref vdd vdd sg13_lv_pmos w=0.82u l=0.13u ad=0.2788p as=0.2788p pd=2.32u ps=2.32u $ 0.82u: sets vref and with it the 2 mV LSB at slow
 xmrefc vss vref vss vss sg13_lv_nmos w=1.5u l=1.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 1.5u/1.5u: about 20 fF against the units' gate kick
 
 * add trim current to one side, binary fingers of one unit

@@ -103,10 +103,13 @@ def test_netlist_form(name):
             assert element[2] == "0" and element[4] == "0"
             assert "rel=10" in element
 
-    # the RX pad capacitance belongs to rx_pad, so nothing but the package line touches rxp and rxn
+    # the RX pad capacitance belongs to rx_pad, so nothing but the package trace's last pi section
+    # (its inductor and half capacitor) touches rxp and rxn
     for port in ("rxp", "rxn"):
-        touching = [element[0] for element in elements if port in element[1:5]]
-        assert len(touching) == 1 and touching[0].lower().startswith("tpkgrx")
+        touching = sorted(element[0][0].upper() for element in elements if port in element[1:3])
+        names = [element[0].lower() for element in elements if port in element[1:3]]
+        assert touching == ["C", "L"], names
+        assert all("pkgrx" in name for name in names), names
 
     # fewer than 200 elements per leg
     for leg in ("p", "n"):
