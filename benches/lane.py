@@ -81,6 +81,9 @@ class Lane:
             lines.append(f".include {ROOT / 'blocks' / 'levels' / (level + '.sp')}")
         lines.append(f".include {ROOT / 'channel' / (self.channel + '.sp')}")
         lines.append(f"vdd vdd 0 {self.vdd}")
+        # 1 Tohm from every node to ground: the whole lane's operating point failed gmin and source
+        # stepping in one netlist order without it, and it draws 1 pA per volt
+        lines.append(".option rshunt=1e12")
         return "\n".join(lines) + "\n"
 
     def control_sources(self, ctle_code, pi_code):

@@ -22,8 +22,31 @@ not built yet (see [Open items](#open-items)).
 Every figure below is from a transistor schematic in ngspice 45 (tag: schematic). None is extracted
 yet, and none comes from a model. The run that made each figure is named beside it.
 
-| figure | value | limit | run |
-|---|---|---|---|
+| figure | tt | slow | fast | limit | run |
+|---|---|---|---|---|---|
+| bit errors, PRBS7 through the 14 dB channel | 0 | 0 | 0 | 0 | `lane` |
+| bits compared after 64 warm-up UI | 136 | 136 | 136 | >= 127 | `lane` |
+| eye height at the slicer inputs (mVppd) | 587 | 377 | 722 | >= 70 at slow | `lane` |
+| eye width at the slicer inputs (UI) | 0.94 | 0.84 | 0.97 | >= 0.40 at slow | `lane` |
+| receiver energy (pJ/bit) | 3.26 | 2.40 | 4.65 | <= 15 at tt | `lane` |
+| mean differential at the slicer inputs (mV) | 2.8 | 2.8 | 2.7 | | `lane` |
+| clock duty of clk_rx (%) | 50.12 | 50.11 | 50.19 | 50 +-0.5 | `lane` |
+| CTLE peaking, lowest code (dB) | 6.0 | 2.4 | 8.5 | <= 4 at slow | `ctle` |
+| CTLE peaking, highest monotonic code (dB) | 17.0 | 13.5 | 19.1 | >= 12 at slow | `ctle` |
+| CTLE monotonic codes | 16 | 16 | 16 | >= 8 at slow | `ctle` |
+| CTLE gain at 1 GHz, lowest over the codes (dB) | 11.8 | 7.6 | 14.0 | >= 6 (plan) | `ctle` |
+| differential return loss, 10 MHz to 1 GHz (dB) | -15.5 | -13.9 | -17.5 | <= -10 | `rl` |
+
+The `lane` figures at tt and slow come from `python3 benches/lane.py --corner tt` and `--corner slow` on
+the committed blocks, and the fast column from the same command on an earlier revision of the
+interpolator, slicer and deserialiser. The `ctle` and `rl` figures come from
+`signoff sim signoff/catrx.toml ctle --corner C` and `... rl --corner C`. The locked rows judge the eye
+and peaking at the slow corner on extracted netlists; these figures are schematic, because the boost
+stage is not drawn yet. Until the training logic exists, the lane picks its CTLE code by an AC scan
+of the channel and front end and its interpolator code by two clock-path runs, and it prints so. A
+127-bit run shows no low error rate, and ngspice's devices carry no noise in transient.
+
+![Eye at the slicer inputs, tt](doc/eye_tt.png)
 
 ## Using the lane
 
@@ -58,3 +81,14 @@ ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, each w
 | `doc/` | design review, design failures, plots |
 
 ## Open items
+
+`signoff/pending` lists every row and part of the specification that is not met or not built yet,
+with its reason, and CI prints it. In short: the training and CDR logic, the link model, the IBIS and
+IBIS-AMI views, the drawn boost stage, the logic's flow, the datasheet, the slicer-offset and
+interpolator benches, and three of the four planted faults are not built yet. The fourth fault
+(`tests/faults/slicer_polarity.patch`, the odd-bit data slicer wired with its inputs swapped) must fail
+the typical-corner PRBS row.
+
+Design notes live in `doc/`: `design_review.rst` (the review's failing cases and what covers them),
+`design_failures.md` (what did not work while the lane was built, with cause and fix) and
+`channel.png` (the channel's loss and pulse response).

@@ -49,3 +49,26 @@ Each entry is something that did not work while the lane was built, with its cau
 **Overlapping PWL points at the first TX bit.** The first transition started at the same time as the common-mode hold point, and ngspice warned of non-increasing PWL time. Fix: drop a start point that equals the previous one.
 
 **Peak-distortion sample time at the edge of the flat top.** A flat-topped pulse gives equal eye heights over 400 ps, and the first maximum was taken, 125 ps early. Fix: take the centre of the plateau around the best phase.
+
+**Lane held at 4 ps time steps.** ngspice takes the print step of `.tran` as its largest time step when
+none is given, and a lossless T line caps the step at its own delay, which was 13 ps for the package
+traces. The first transistor lane ran 1642 steps in 6 ns and would have taken over an hour a corner.
+Fix: a largest step of 50 ps in the lane's `.tran` and the package traces as four lumped pi sections
+(`channel/stripline.py`), 474 steps in the same 6 ns.
+
+**PWL bench clocks cut the time step at every corner.** Four clock sources with two breakpoints per
+edge forced the solver back to small steps sixteen times a nanosecond. Fix: each clock side is
+tanh(k sin) about the common mode, with k set for 80 ps 20-80 % edges, which halved the steps again
+(247 in 6 ns).
+
+**Word clock missed edges at slow.** With the deserialiser of the first cut, the lane at slow gave
+clk250 rising edges at irregular times (6.4, 31.4, 42.3, 50.3 ns), so only 48 bits reached the words,
+16 of them wrong. The deserialiser's revised divider and clocking pass the same slow lane with no error
+in 136 bits.
+
+**Boost zero too low for the channel (open).** The high-pass path's corner sits near 220 MHz, so at
+the higher codes the stage's zero falls to about 55 MHz and the CTLE boosts 100 to 500 MHz, where this
+channel loses little. The AC scan of channel and front end shows post-cursors of -0.095 (two UI) at
+code 12 at slow, and the peak-distortion eye falls with every code, so the lane uses code 0 at every
+corner. The boost corner should move up toward 600 MHz to 1 GHz so that the higher codes equalise
+longer channels. Not changed yet.
