@@ -81,9 +81,7 @@ class Lane:
             lines.append(f".include {ROOT / 'blocks' / 'levels' / (level + '.sp')}")
         lines.append(f".include {ROOT / 'channel' / (self.channel + '.sp')}")
         lines.append(f"vdd vdd 0 {self.vdd}")
-        # 1 Tohm from every node to ground: the whole lane's operating point failed gmin and source
-        # stepping in one netlist order without it, and it draws 1 pA per volt
-        lines.append(".option rshunt=1e12")
+        lines.append("SOLVER_OPTIONS")
         return "\n".join(lines) + "\n"
 
     def control_sources(self, ctle_code, pi_code):
@@ -177,7 +175,7 @@ class Lane:
             deck += f"ac lin {points} {fstep} {fstop}\n"
             deck += f"wrdata ac_{code}.txt v(vinp,vinn)\n"
         deck += "quit\n.endc\n.end\n"
-        spice.run(deck, self.workdir, "ctle_scan")
+        run_deck(deck, self.workdir, "ctle_scan")
         best = None
         results = []
         for code in range(16):
@@ -204,7 +202,7 @@ class Lane:
         deck += "".join(f"cl_{n} {n} 0 60f\n" for n in ("ckd", "ckdb", "cke", "ckeb"))
         deck += ".save v(ckd) v(ckip) v(ckin)\n"
         deck += f".tran 2p {stop} 0 50p\n.control\nrun\nlinearize\nwrdata clock.txt v(ckd) v(ckip,ckin)\nquit\n.endc\n.end\n"
-        spice.run(deck, self.workdir, f"clock_delay_{code}")
+        run_deck(deck, self.workdir, f"clock_delay_{code}")
         wave = spice.read_wrdata(self.workdir / "clock.txt", ["ckd", "cki"])
         t = wave["scale"]
         rise_ckd = rising_after(t, wave["ckd"], self.vdd / 2, t_min=stop - 4e-9)
@@ -232,7 +230,7 @@ class Lane:
         deck += (f".tran 4p {stop:.4e} 0 50p\n.control\nrun\nlinearize\n"
                  f"wrdata {name}.txt {' '.join(vectors)}\nquit\n.endc\n.end\n")
         print(f"lane: transient {stop * 1e9:.1f} ns, ctle code {ctle_code}, pi code {pi_code}", flush=True)
-        spice.run(deck, self.workdir, name)
+        run_deck(deck, self.workdir, name)
         names = ["vin", "clk250", "idd", "ckd", "ck0"] + bus("dout", 8) + bus("eout", 8)
         return spice.read_wrdata(self.workdir / f"{name}.txt", names)
 
@@ -269,6 +267,28 @@ class Lane:
 
     deser_latency = 16e-9
 
+
+
+# The whole lane's operating point is fragile: in one netlist order it failed gmin and source stepping
+# under the sparse solver at tt and converged under KLU, and rshunt helped at tt but broke fast. Each run
+# tries these in turn, at most three times, and says which one converged.
+SOLVER_TRIES = [".option klu", "* sparse solver", ".option rshunt=1e12"]
+
+
+def run_deck(deck, workdir, name):
+    for attempt, options in enumerate(SOLVER_TRIES):
+        try:
+            log = spice.run(deck.replace("SOLVER_OPTIONS", options), workdir, name)
+        except RuntimeError:
+            log = (pathlib.Path(workdir) / f"{name}.log").read_text(errors="replace")
+            if "operating point could not be simulated" not in log or attempt == len(SOLVER_TRIES) - 1:
+                raise
+            print(f"lane:   {name}: no operating point with '{options}', trying the next solver setting",
+                  flush=True)
+            continue
+        if attempt:
+            print(f"lane:   {name}: converged with '{options}'", flush=True)
+        return log
 
 
 def rising_after(t, v, level, t_min=0.0):

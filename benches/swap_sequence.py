@@ -34,9 +34,10 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default=str(ROOT / "doc" / "lane_bringup.md"))
+    parser.add_argument("--last", type=int, default=len(ORDER), help="last step to run (default: all)")
     args = parser.parse_args()
     jobs_dir = ROOT / "build" / "swaps"
-    steps = range(len(ORDER) + 1)
+    steps = range(min(args.last, len(ORDER)) + 1)
 
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -53,12 +54,14 @@ def main():
              "block as its behavioural stand-in from `benches/stand_ins/`, then the stand-ins were swapped for the "
              "transistor blocks one at a time in the order below, and the lane was rerun after each swap "
              "(schematic, 14 dB channel, PRBS7). A step that failed is kept in the table.", "",
-             "| step | block swapped in | exit | " + " | ".join(FIGURES) + " | CPU time (s) |",
+             "| step | block swapped in | exit | " + " | ".join(FIGURES) + " | wall time (s) |",
              "|---|---|---|" + "---|" * len(FIGURES) + "---|"]
     for step, swapped, code, figures, seconds in results:
         name = swapped[-1] if swapped else "none (all stand-ins)"
         cells = [figures.get(f, "-") for f in FIGURES]
         lines.append(f"| {step} | {name} | {code} | " + " | ".join(cells) + f" | {seconds:.0f} |")
+    for step in range(len(results), len(ORDER) + 1):
+        lines.append(f"| {step} | {ORDER[step - 1]} | not run | " + " | ".join("-" for _ in FIGURES) + " | - |")
     pathlib.Path(args.out).write_text("\n".join(lines) + "\n")
     print(f"swap: table written to {args.out}", flush=True)
     return 0 if all(code == 0 for _, _, code, _, _ in results) else 1

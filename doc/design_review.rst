@@ -40,7 +40,7 @@ means the part that carries the fix does not exist yet, and the case stands in `
      - Retiming every slicer output on ckd misses e1's setup at slow and d0's hold at fast.
      - high
      - Retime d0 and e1 on ckdb, d1 and e0 on ckd, then all four on ckd.
-     - Built into ``deser``; ``benches/unit/deser_words.sp`` and the lane's bit comparison.
+     - Built into ``deser``; ``benches/unit/deser_words.sp`` and ``deser_margin.sp``, and the lane's bit comparison at three corners.
    * - R5
      - A margin offset added before the edge interpolator's 16-code shift lets the phase detector pull
        the scan centre back by up to 26 codes at 200 ppm.
@@ -76,7 +76,7 @@ means the part that carries the fix does not exist yet, and the case stands in `
        5 mV missing from the budget.
      - medium
      - Kickback of 3 mV or less with the neighbour clocked, booked in the budget and the model.
-     - ``benches/unit/slicer_*`` kickback deck; not yet in a model.
+     - ``benches/unit/slicer_kick.sp`` (schematic, block alone); not yet in a model.
    * - R11
      - The logic's only clock comes from the interpolator that it controls, and an illegal select at
        power-up can stop it.

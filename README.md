@@ -44,7 +44,9 @@ interpolator, slicer and deserialiser. The `ctle` and `rl` figures come from
 and peaking at the slow corner on extracted netlists; these figures are schematic, because the boost
 stage is not drawn yet. Until the training logic exists, the lane picks its CTLE code by an AC scan
 of the channel and front end and its interpolator code by two clock-path runs, and it prints so. A
-127-bit run shows no low error rate, and ngspice's devices carry no noise in transient.
+127-bit run shows no low error rate, and ngspice's devices carry no noise in transient. These lane
+runs were made before the bench gained its solver fallback (KLU first), which was added after the
+whole lane's operating point failed in signoff's netlist order.
 
 ![Eye at the slicer inputs, tt](doc/eye_tt.png)
 

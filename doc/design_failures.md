@@ -72,3 +72,10 @@ channel loses little. The AC scan of channel and front end shows post-cursors of
 code 12 at slow, and the peak-distortion eye falls with every code, so the lane uses code 0 at every
 corner. The boost corner should move up toward 600 MHz to 1 GHz so that the higher codes equalise
 longer channels. Not changed yet.
+
+**Fragile operating point of the whole lane.** In signoff's netlist order the lane's operating point
+failed gmin and source stepping at tt under the sparse solver, although the same circuit converged in
+the bench's own order. `rshunt=1e12` fixed tt and broke fast, and KLU converged at all three corners.
+Fix: each lane run tries KLU, then the sparse solver, then rshunt, at most three times, and prints
+which setting converged. A start-up that does not depend on the solver (node sets from the front end's
+own operating point) is still to be done.
