@@ -79,3 +79,11 @@ the bench's own order. `rshunt=1e12` fixed tt and broke fast, and KLU converged 
 Fix: each lane run tries KLU, then the sparse solver, then rshunt, at most three times, and prints
 which setting converged. A start-up that does not depend on the solver (node sets from the front end's
 own operating point) is still to be done.
+
+## Slicer
+
+**StrongARM into the NAND latch did not resolve 5 or 50 mV at slow.** The input pair at vcm 0.58 V gives about 17 uA/um at slow, and the NAND gates loaded the latch so that precharge reset it before q changed. Fix: a double-tail core with buffered outputs and a NAND latch with weak keepers and direct pull-downs. Clock-to-q at 5 mV is still 339 ps at slow against 300 ps (three recorded tries: 412, 306 and 339 ps).
+
+**One sign switch per side left floating trim sources.** The trip point drifted 0.7 mV between cycles and +0 differed from -0. Fix: a decoded enable per unit.
+
+**Trim units gated by the inputs reached only 22 mV at slow and nearly doubled the input capacitance.** Fix: units gated by a local replica reference that does not load the inputs.
