@@ -38,9 +38,10 @@ signoff: venv
 	  signoff run $$config || exit 1; \
 	done
 
-test: unit signoff
-	@echo "== signoff/pending"
-	@cat signoff/pending
+# print the pending list whether or not signoff passed
+test: unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
@@ -52,3 +53,8 @@ lane17: venv
 # rerun the lane after each stand-in is swapped for its transistor block, table in doc/lane_bringup.md
 lane-swaps: venv
 	$(PYTHON) benches/swap_sequence.py --corner $(CORNER)
+
+# unit decks at tt and at the crossed corners of catrx/spice.py, table in build/crossed/table.md
+.PHONY: crossed-corners
+crossed-corners: venv
+	$(PYTHON) tools/crossed_corners

@@ -269,10 +269,13 @@ class Lane:
 
 
 
-# The whole lane's operating point is fragile: in one netlist order it failed gmin and source stepping
-# under the sparse solver at tt and converged under KLU, and rshunt helped at tt but broke fast. Each run
-# tries these in turn, at most three times, and says which one converged.
-SOLVER_TRIES = [".option klu", "* sparse solver", ".option rshunt=1e12"]
+# The whole lane's operating point is fragile. Under the sparse solver it failed gmin and source stepping
+# at tt in signoff's netlist order. Under KLU the first direct Newton solve meets a singular matrix at
+# fast, at the PSP model's internal noise node of a deserialiser device, and only gmin stepping recovers;
+# noopiter goes straight to gmin stepping, which converged at all three corners. Each run tries these
+# settings in turn, at most three times, and says which one converged.
+SOLVER_TRIES = [".option klu noopiter", ".option klu", "* sparse solver"]
+SOLVER_FAILURES = ("operating point could not be simulated", "singular matrix")
 
 
 def run_deck(deck, workdir, name):
@@ -281,9 +284,9 @@ def run_deck(deck, workdir, name):
             log = spice.run(deck.replace("SOLVER_OPTIONS", options), workdir, name)
         except RuntimeError:
             log = (pathlib.Path(workdir) / f"{name}.log").read_text(errors="replace")
-            if "operating point could not be simulated" not in log or attempt == len(SOLVER_TRIES) - 1:
+            if not any(failure in log for failure in SOLVER_FAILURES) or attempt == len(SOLVER_TRIES) - 1:
                 raise
-            print(f"lane:   {name}: no operating point with '{options}', trying the next solver setting",
+            print(f"lane:   {name}: the solver failed with '{options}', trying the next setting",
                   flush=True)
             continue
         if attempt:

@@ -103,3 +103,43 @@ def test_clock_source_edges_and_phases():
     dq = (pq - nq)[late]
     rising_q = t_late[1:][(dq[:-1] <= 0) & (dq[1:] > 0)]
     assert (rising_q[0] - rising[0]) % lane.CLOCK_PERIOD == pytest.approx(lane.CLOCK_PERIOD / 4, abs=1e-12)
+
+
+def _scripted_runs(monkeypatch, tmp_path, logs):
+    """Replace ngspice by a list of log texts; None stands for a clean run."""
+    calls = []
+
+    def fake_run(deck, workdir, name):
+        calls.append(deck)
+        text = logs[len(calls) - 1]
+        (pathlib.Path(workdir) / f"{name}.log").write_text(text or "clean")
+        if text is not None:
+            raise RuntimeError(text)
+        return "clean"
+
+    monkeypatch.setattr(lane.spice, "run", fake_run)
+    return calls
+
+
+@pytest.mark.parametrize("failure", ["Warning: singular matrix:  check node x.an",
+                                     "Error: operating point could not be simulated"])
+def test_run_deck_moves_to_next_solver(monkeypatch, tmp_path, failure):
+    calls = _scripted_runs(monkeypatch, tmp_path, [failure, None])
+    assert lane.run_deck("t\nSOLVER_OPTIONS\n.end\n", tmp_path, "scan") == "clean"
+    assert lane.SOLVER_TRIES[0] in calls[0]
+    assert lane.SOLVER_TRIES[1] in calls[1] and "SOLVER_OPTIONS" not in calls[1]
+
+
+def test_run_deck_gives_up_after_every_setting(monkeypatch, tmp_path):
+    failure = "Warning: singular matrix:  check node x.an"
+    calls = _scripted_runs(monkeypatch, tmp_path, [failure] * 3)
+    with pytest.raises(RuntimeError):
+        lane.run_deck("t\nSOLVER_OPTIONS\n.end\n", tmp_path, "scan")
+    assert len(calls) == len(lane.SOLVER_TRIES)
+
+
+def test_run_deck_does_not_retry_other_errors(monkeypatch, tmp_path):
+    calls = _scripted_runs(monkeypatch, tmp_path, ["Error: unknown subckt: xafe", None])
+    with pytest.raises(RuntimeError):
+        lane.run_deck("t\nSOLVER_OPTIONS\n.end\n", tmp_path, "scan")
+    assert len(calls) == 1

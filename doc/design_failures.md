@@ -76,9 +76,19 @@ longer channels. Not changed yet.
 **Fragile operating point of the whole lane.** In signoff's netlist order the lane's operating point
 failed gmin and source stepping at tt under the sparse solver, although the same circuit converged in
 the bench's own order. `rshunt=1e12` fixed tt and broke fast, and KLU converged at all three corners.
-Fix: each lane run tries KLU, then the sparse solver, then rshunt, at most three times, and prints
-which setting converged. A start-up that does not depend on the solver (node sets from the front end's
+Fix: each lane run tried KLU, then the sparse solver, then rshunt, at most three times, and printed
+which setting converged (the order was changed again for the next failure). A start-up that does not depend on the solver (node sets from the front end's
 own operating point) is still to be done.
+
+**Singular matrix at fast.** In CI the lane stopped at fast before its transient. Under KLU, the
+first direct Newton solve of an operating point met a singular matrix, in the CTLE scan at the boost
+stage's active-inductor gate (`xafe.xctle.xhf.an`) and in the lane at the PSP model's internal noise
+node of a deserialiser device (`xlane.xdes.xw0_d0.xtmn`). Gmin stepping then converged, but the bench
+counts any singular-matrix warning as a failed run. With the sparse solver the scan was clean, but the
+lane failed gmin stepping and went on to source stepping. Fix: the first setting is now KLU with
+`noopiter`, which goes straight to gmin stepping, and its operating points of the scan and the lane
+converged with no warning at tt, slow and fast. A singular matrix also moves a run to the next
+setting, and the log says so.
 
 ## Slicer
 
