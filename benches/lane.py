@@ -54,7 +54,8 @@ class Lane:
         self.corner = corner
         self.workdir = pathlib.Path(workdir)
         self.channel = channel
-        self.vdd = spice.CORNERS[corner]["vdd"] if corner in spice.CORNERS else float(os.environ["SIGNOFF_VDD"])
+        conditions = spice.CORNERS.get(corner) or spice.CROSSED.get(corner)
+        self.vdd = conditions["vdd"] if conditions else float(os.environ["SIGNOFF_VDD"])
         self.header = header
         self.netlist = netlist
         self.stand_ins = set(stand_ins)

@@ -16,12 +16,21 @@ CORNERS = {
     "fast": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", vdd=1.26, temp=-40),
 }
 
+# crossings of the specification's ranges for the unit decks
+# Only tools/ngrun takes these. The lane bench and signoff stay on the three corners above.
+CROSSED = {
+    "slow_cold": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", vdd=1.14, temp=-40),
+    "fast_hot": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", vdd=1.14, temp=125),
+    "ss_bcs": dict(mos="ss", res="bcs", cap="bcs", hbt="bcs", dio="ss", vdd=1.14, temp=125),
+    "ff_wcs": dict(mos="ff", res="wcs", cap="wcs", hbt="wcs", dio="ff", vdd=1.26, temp=-40),
+}
+
 
 def corner_header(corner):
-    """Model and condition lines for one corner, as signoff writes them."""
-    if corner not in CORNERS:
-        raise ValueError(f"unknown corner {corner!r}; expected one of {sorted(CORNERS)}")
-    c = CORNERS[corner]
+    """Model and condition lines for one corner, as signoff writes them, or for a crossing."""
+    c = CORNERS.get(corner) or CROSSED.get(corner)
+    if c is None:
+        raise ValueError(f"unknown corner {corner!r}; expected one of {sorted(CORNERS) + sorted(CROSSED)}")
     return "\n".join([
         f"* {corner}",
         f".lib {MODELS}/cornerMOSlv.lib mos_{c['mos']}",

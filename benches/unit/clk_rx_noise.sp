@@ -39,13 +39,21 @@ set vn_out = "$&vn"
 * slopes at the same nodes with the clock running
 tran 2p 25n
 let vh = v(vdd)[0]/2
-meas tran slope_first deriv v(xrx.b0) when v(xrx.b0)=$&vh fall=1 td=20n
-meas tran slope_out deriv v(ck0) when v(ck0)=$&vh rise=1 td=20n
+* take slopes from deriv vectors, because ngspice 45 has no deriv in meas
+let dv_first = deriv(v(xrx.b0))
+let dv_out = deriv(v(ck0))
+meas tran t_first when v(xrx.b0)=$&vh fall=1 td=20n
+meas tran slope_first find dv_first at=$&t_first
+meas tran t_out when v(ck0)=$&vh rise=1 td=20n
+meas tran slope_out find dv_out at=$&t_out
 
 * figures
 let jitter_first_ps = 1e12*$vn_first/abs(slope_first)
 let jitter_out_ps = 1e12*$vn_out/abs(slope_out)
-echo vn_first_mv = $&vn_first
+let vn_first_mv = 1e3*$vn_first
+let vn_out_mv = 1e3*$vn_out
+echo vn_first_mv = $&vn_first_mv
+echo vn_out_mv = $&vn_out_mv
 echo jitter_first_ps = $&jitter_first_ps
 echo jitter_out_ps = $&jitter_out_ps
 .endc

@@ -66,7 +66,8 @@ cle cke 0 50f
 cleb ckeb 0 50f
 
 .control
-tran 2p 136n
+* stop past the last code's ckdb rise at the fastest crossings
+tran 2p 137n
 let vh = v(vdd)[0]/2
 let phase = vector(64)*0
 let skew = vector(64)*0

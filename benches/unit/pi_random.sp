@@ -54,7 +54,8 @@ let n = 8
 let running = 0
 let k = 0
 
-* a window passes with two rising edges and a swing past 10 % and 90 % of the supply
+* a window passes with a rising edge and a swing past 10 % and 90 % of the supply
+* One edge, not two: a 1 GHz clock whose phase lands late in a 1.8 ns window has only one rise there.
 repeat $&n
   let t1 = 8n + k*2n + 0.2n
   let t2 = t1 + 2n - 0.2n
@@ -66,7 +67,8 @@ repeat $&n
   meas tran lo min v(ck) from=$&t1 to=$&t2
   meas tran e1 when v(ck)=$&vh rise=1 td=$&t1
   meas tran e2 when v(ck)=$&vh rise=2 td=$&t1
-  let ok = (e2 < t2) & (hi > 1.8*vh) & (lo < 0.2*vh)
+  * lt and gt, because ngspice reads < and > in a control line as redirection
+  let ok = (e1 lt t2) & (hi gt 1.8*vh) & (lo lt 0.2*vh)
   let period_ps = (e2 - e1)*1e12
   echo window $&k high $&hi low $&lo period_ps $&period_ps running $&ok
   let running = running + ok

@@ -26,27 +26,27 @@ yet, and none comes from a model. The run that made each figure is named beside 
 |---|---|---|---|---|---|
 | bit errors, PRBS7 through the 14 dB channel | 0 | 0 | 0 | 0 | `lane` |
 | bits compared after 64 warm-up UI | 136 | 136 | 136 | >= 127 | `lane` |
-| eye height at the slicer inputs (mVppd) | 587 | 377 | 722 | >= 70 at slow | `lane` |
+| eye height at the slicer inputs (mVppd) | 587 | 378 | 710 | >= 70 at slow | `lane` |
 | eye width at the slicer inputs (UI) | 0.94 | 0.84 | 0.97 | >= 0.40 at slow | `lane` |
-| receiver energy (pJ/bit) | 3.26 | 2.40 | 4.65 | <= 15 at tt | `lane` |
+| receiver energy (pJ/bit) | 3.26 | 2.40 | 4.83 | <= 15 at tt | `lane` |
 | mean differential at the slicer inputs (mV) | 2.8 | 2.8 | 2.7 | | `lane` |
-| clock duty of clk_rx (%) | 50.12 | 50.11 | 50.19 | 50 +-0.5 | `lane` |
+| clock duty of clk_rx (%) | 50.12 | 50.11 | 50.34 | 50 +-0.5 | `lane` |
 | CTLE peaking, lowest code (dB) | 6.0 | 2.4 | 8.5 | <= 4 at slow | `ctle` |
 | CTLE peaking, highest monotonic code (dB) | 17.0 | 13.5 | 19.1 | >= 12 at slow | `ctle` |
 | CTLE monotonic codes | 16 | 16 | 16 | >= 8 at slow | `ctle` |
 | CTLE gain at 1 GHz, lowest over the codes (dB) | 11.8 | 7.6 | 14.0 | >= 6 (plan) | `ctle` |
 | differential return loss, 10 MHz to 1 GHz (dB) | -15.5 | -13.9 | -17.5 | <= -10 | `rl` |
 
-The `lane` figures at tt and slow come from `python3 benches/lane.py --corner tt` and `--corner slow` on
-the committed blocks, and the fast column from the same command on an earlier revision of the
-interpolator, slicer and deserialiser. The `ctle` and `rl` figures come from
-`signoff sim signoff/catrx.toml ctle --corner C` and `... rl --corner C`. The locked rows judge the eye
-and peaking at the slow corner on extracted netlists; these figures are schematic, because the boost
-stage is not drawn yet. Until the training logic exists, the lane picks its CTLE code by an AC scan
-of the channel and front end and its interpolator code by two clock-path runs, and it prints so. A
-127-bit run shows no low error rate, and ngspice's devices carry no noise in transient. These lane
-runs were made before the bench gained its solver fallback (KLU first), which was added after the
-whole lane's operating point failed in signoff's netlist order.
+The `lane` figures come from `signoff run signoff/catrx.toml` inside `.ci/run` on a clean clone of
+commit dcf0e43 (bench `lane`, all three corners, with the solver settings now in the bench). The tt and
+slow figures equal those of the earlier standalone runs of `python3 benches/lane.py`, which drew the
+eye plots in `doc/`. The `rl` figures and the `ctle` figures at slow come from the same run. Signoff
+runs the peaking rows at slow alone, so the `ctle` figures at tt and fast come from
+`signoff sim signoff/catrx.toml ctle --corner C`. The locked rows judge the eye and peaking at the slow corner on extracted
+netlists; these figures are schematic, because the boost stage is not drawn yet. Until the training
+logic exists, the lane picks its CTLE code by an AC scan of the channel and front end and its
+interpolator code by two clock-path runs, and it prints so. A 127-bit run shows no low error rate, and
+ngspice's devices carry no noise in transient.
 
 ![Eye at the slicer inputs, tt](doc/eye_tt.png)
 
@@ -59,6 +59,12 @@ machine image (ngspice 45, `signoff`, the IHP SG13G2 PDK under `$PDK_ROOT`):
   and writes its eye plot to `doc/eye_tt.png`. `make lane CORNER=slow` runs another corner.
 - `make test` runs what CI runs: the unit tests, then `signoff run` on every configuration in
   `signoff/`, then prints `signoff/pending`.
+
+`make crossed-corners` runs each block's shortest unit testbench at tt and at four crossings of the
+specified supply, temperature and passive ranges that the locked corners leave out, and writes a table
+to `build/crossed/`. The last run is recorded in `doc/crossed_corners.md`. At mos_ss, 1.14 V and
+-40 C the CTLE stops equalising, and at mos_ff, 1.14 V and 125 C the interpolator's DNL exceeds its
+budget. Both are listed in `signoff/pending`.
 
 `make lane-stand-ins` runs the same lane with every block replaced by its behavioural stand-in from
 `benches/stand_ins/`. Stand-ins are never used by `signoff`.

@@ -38,6 +38,23 @@ Each entry is something that did not work while the lane was built, with its cau
 
 **Active-inductor peaking over corners.** A fixed rppd gate resistor tuned for slow over-peaks at fast (34 % overshoot on an ideal pulse into the mid-band stage and buffer). An NMOS pass-gate resistor meant to track gm made slow worse and fast no better, so the rppd stayed. Still open.
 
+**The CTLE starves at slow and cold.** Outside the locked corners but inside the specified range, at
+mos_ss with wcs passives, 1.14 V and -40 C, the whole CTLE has -6.4 dB of gain at 1 GHz at code 0 and
+3.8 dB of peaking at code 15, and the lane's AC scan finds a closed pulse eye at every code
+(`make crossed-corners`, doc/crossed_corners.md). The inverter stages are biased at the replica's trip
+point (0.57 V), which is barely above both thresholds there, so they draw about a fifth of their tt
+current and the gain at 1 GHz falls with gm. Open: the stages need a bias that keeps their gm at low
+supply and cold, and that change to the plan needs its own review.
+
+## Clock receiver
+
+**Added jitter over budget (open).** `benches/unit/clk_rx_noise.sp` printed no jitter at first,
+because ngspice 45 takes no `deriv` in `meas`. The slopes now come from `deriv()` vectors.
+At tt it estimates 3.7 ps rms at the first stage and 7.8 ps at ck0 against the 0.5 ps budget. The
+estimate divides the output noise of the linearised circuit at its trip point by the edge slope,
+which overstates later stages whose gain applies only while the edge crosses. A transient with
+seeded noise sources should confirm the first-stage figure before clk_rx is changed.
+
 ## Lane bench
 
 **Differential AC source drove common mode.** `ac -0.5 180` is +0.5, so both TX sides moved together and the CTLE scan saw no signal. Fix: `ac 0.5 180` on the negative side.

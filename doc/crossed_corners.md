@@ -1,0 +1,170 @@
+# Crossed corners
+
+The three locked corners move process, passives, supply and temperature together. At tt everything is
+typical. The slow corner pairs mos_ss and the worst-case passives with 1.14 V and 125 C, and the fast
+corner pairs mos_ff and the best-case passives with 1.26 V and -40 C. The specification allows any
+supply from 1.14 to 1.26 V and any temperature from -40 to 125 C, so four crossings inside those ranges
+are kept beside the locked corners in `catrx/spice.py` (`CROSSED`):
+
+- `slow_cold`: mos_ss, res, cap and hbt wcs, dio_ss, 1.14 V, -40 C
+- `fast_hot`: mos_ff, res, cap and hbt bcs, dio_ff, 1.14 V, 125 C
+- `ss_bcs`: mos_ss with res, cap and hbt bcs, dio_ss, 1.14 V, 125 C
+- `ff_wcs`: mos_ff with res, cap and hbt wcs, dio_ff, 1.26 V, -40 C
+
+The rppd sheet resistance is 260 ohm/sq typical, 234 at bcs and 286 at wcs. The crossings are for unit
+testbenches only. The lane bench takes `CORNERS`, which still holds the three locked corners, signoff
+keeps its own corners from the limits file, and `corner_header` writes the locked corners exactly as
+before.
+
+## Running the crossings
+
+`make crossed-corners` runs each deck of the table below at tt and at the four crossings through
+`tools/ngrun`, 60 runs in all. Four runs go at once, each a single ngspice process with
+`num_threads=1` in its own folder `build/crossed/DECK-CORNER`, and no run has a time-out. The script
+prints a line as each run starts and ends, then writes `build/crossed/figures.json` and
+`build/crossed/table.md`. It exits with status 1 if any ngspice run reported an error, after the table
+is written, as it did for the run below because of three `pi_phase` runs. The whole target takes about
+an hour, and most of that is the five `pi_phase` runs (23 to 27 minutes each).
+
+You can run one deck at one crossing by hand:
+
+```
+tools/ngrun benches/unit/ctle_buf_ac.sp --corner slow_cold --dir build/crossed/ctle_buf_ac-slow_cold
+```
+
+## Decks
+
+Each block is run with its quickest unit testbench among those that print their figures at tt. The tt
+times below were taken while other simulations shared the machine, so they are only a guide:
+
+- rx_pad: `rx_pad_cap.sp` (under 1 s)
+- rx_term: `ctle_hf_term.sp` (under 1 s, against 3 s for `vcm_startup.sp`)
+- ctle_hf: `ctle_hf_cmfb.sp` (13 s, against 69 to 159 s for the other ctle_hf testbenches)
+- ctle_mf: `ctle_mf_ac.sp`, ctle_buf: `ctle_buf_ac.sp`, bias_gen: `bias_gen_dc.sp` (about 1 s each)
+- clk_rx: `clk_rx_duty.sp` (about 5.5 min), because `clk_rx_noise.sp` fails at tt
+- pi: `pi_phase.sp` (23 min), because `pi_random.sp` fails at tt
+- slicer: `slicer_cin.sp` (about 1 s)
+- deser: `deser_flop.sp` (3 min), while `deser_words.sp` and `deser_margin.sp` were stopped
+  unfinished after 8 min
+
+The return loss of rx_pad and rx_term is run with `benches/unit/rl_whole.sp`, and the whole CTLE with
+`benches/unit/ctle_hf_whole.sp`. Both only include the leaf blocks and then `benches/rl.sp` or
+`benches/ctle.sp`, because signoff supplies the leaves to those two benches and `tools/ngrun` does not.
+
+## Results
+
+These are schematic figures from `make crossed-corners` on 2026-12-20 in ngspice 45. Each figure was
+made by the deck named beside it, run with `tools/ngrun` at the corner of its column. A limit marked
+(spec) is a row of the specification, which holds the peaking and interpolator rows at the slow corner
+alone and the return loss at every corner. The other limits are the block budgets of the catrx
+architecture (sections Blocks and Budgets). A value marked (error) comes from a run that ngspice ended
+with an error, explained below.
+
+| block | bench | figure | tt | slow_cold | fast_hot | ss_bcs | ff_wcs | limit or budget | works |
+|---|---|---|---|---|---|---|---|---|---|
+| rx_pad | `rx_pad_cap` | pad capacitance at 1 GHz, 0.6 V (fF) | 201 | 213 | 189 | 189 | 213 | 200 +-10 % | yes |
+| rx_term | `ctle_hf_term` | leg resistance (ohm) | 50.3 | 54.6 | 46.1 | 46.1 | 54.6 | untrimmed, held by the return loss | printed |
+| rx_term | `ctle_hf_term` | vcm at the tap (V) | 0.603 | 0.568 | 0.584 | 0.569 | 0.641 | 0.5 to 0.7 | yes |
+| rx_term | `ctle_hf_term` | tap resistance at 1 kHz (ohm) | 461 | 1062 | 379 | 673 | 309 | | printed |
+| rx_pad, rx_term | `rl_whole` | differential return loss to 1 GHz (dB) | -15.5 | -13.7 | -18.0 | -18.0 | -13.7 | <= -10 (spec) | yes |
+| ctle_hf | `ctle_hf_cmfb` | CM error, worse of codes 0 and 15 (mV) | 3.26 | -0.024 | 6.77 | 2.58 | 5.13 | <= 20 | yes |
+| ctle_hf | `ctle_hf_cmfb` | CM loop gain, lower of codes 0 and 15 (dB) | 42.4 | 45.8 | 37.9 | 40.5 | 42.9 | >= 20 | yes |
+| ctle_hf | `ctle_hf_cmfb` | CM loop crossover, lower of codes 0 and 15 (MHz) | 52.6 | 64.9 | 42.1 | 40.6 | 59.4 | | printed |
+| ctle_hf | `ctle_hf_cmfb` | CM phase margin, lower of codes 0 and 15 (deg) | 59.8 | 16.0 | 68.0 | 61.1 | 62.2 | >= 45 | no at slow_cold |
+| ctle | `ctle_hf_whole` | peaking at code 0 (dB) | 6.03 | -11.5 | 7.67 | 1.89 | 9.15 | <= 4 at slow (spec) | above 4 at tt, fast_hot, ff_wcs |
+| ctle | `ctle_hf_whole` | peaking at the top monotonic code (dB) | 17.0 | 3.83 | 18.0 | 12.7 | 20.1 | >= 12 at slow (spec) | no at slow_cold |
+| ctle | `ctle_hf_whole` | monotonic codes | 16 | 16 | 16 | 16 | 16 | >= 8 at slow (spec) | yes |
+| ctle | `ctle_hf_whole` | gain at 1 GHz, lowest over the codes (dB) | 11.8 | -6.41 | 11.8 | 6.84 | 15.0 | >= 6 | no at slow_cold |
+| ctle_mf | `ctle_mf_ac` | shelf height (dB) | 2.91 | 2.54 | 2.84 | 2.67 | 3.07 | 3 +-1 | yes |
+| ctle_mf | `ctle_mf_ac` | shelf zero (MHz) | 29.4 | 24.4 | 34.9 | 34.9 | 24.9 | 20 to 80 | yes |
+| ctle_mf | `ctle_mf_ac` | shelf pole (MHz) | 41.1 | 32.8 | 48.5 | 47.5 | 35.4 | 20 to 80 | yes |
+| ctle_mf | `ctle_mf_ac` | output CM error (mV) | -0.23 | -2.48 | 1.60 | -2.48 | 2.29 | <= 20 | yes |
+| ctle_buf | `ctle_buf_ac` | -3 dB bandwidth into 120 fF (GHz) | 4.42 | 1.27 | 6.16 | 2.70 | 6.94 | >= 2.5 | no at slow_cold |
+| ctle_buf | `ctle_buf_ac` | peaking over DC (dB) | 0.39 | 0 | 1.02 | 0 | 2.07 | | printed |
+| ctle_buf | `ctle_buf_ac` | output CM error (mV) | -0.23 | -2.49 | 1.57 | -2.49 | 2.28 | <= 20 | yes |
+| bias_gen | `bias_gen_dc` | output current with 50 uA in (uA) | 20.0 | 19.2 | 20.3 | 19.3 | 21.0 | 20 | printed |
+| bias_gen | `bias_gen_dc` | output current with ibias at zero (nA) | 0.97 | 0.0063 | 101 | 14.8 | 0.16 | | printed |
+| clk_rx | `clk_rx_duty` | duty error, worse of ck0 and ck90 (%) | 0.18 | -0.04 | 0.41 | 0.07 | 0.31 | <= 0.5 | yes |
+| clk_rx | `clk_rx_duty` | quadrature error, worst of four (ps) | -0.15 | -0.12 | 0.18 | 0.19 | -0.09 | <= 5 | yes |
+| clk_rx | `clk_rx_duty` | receiver power (mW) | 0.64 | 0.47 | 0.74 | 0.53 | 0.80 | | printed |
+| pi | `pi_phase` | codes without a ckd edge | 0 (error) | 0 | 0 (error) | 0 | 0 (error) | 0 | yes |
+| pi | `pi_phase` | codes in one period | 64 (error) | 64 | 64 (error) | 64 | 64 (error) | 64 at slow (spec) | yes |
+| pi | `pi_phase` | reversals | 0 (error) | 0 | 0 (error) | 0 | 0 (error) | 0 at slow (spec) | yes |
+| pi | `pi_phase` | INL (deg) | 4.17 (error) | 5.52 | 8.10 (error) | 3.70 | 5.96 (error) | <= 16 at slow (spec) | yes |
+| pi | `pi_phase` | DNL (LSB) | 0.37 (error) | 0.38 | 0.61 (error) | 0.43 | 0.43 (error) | <= 0.5 | no at fast_hot |
+| pi | `pi_phase` | ck to ckb skew (ps) | 2.0 (error) | 1.3 | 4.4 (error) | 0.9 | 1.0 (error) | <= 5 | yes |
+| pi | `pi_phase` | data interpolator power (mW) | 0.84 (error) | 0.68 | 0.82 (error) | 0.70 | 1.01 (error) | <= 1.5 | yes |
+| slicer | `slicer_cin` | input capacitance, clk low (fF) | 4.02 | 3.97 | 4.09 | 3.93 | 4.12 | <= 15 | yes |
+| slicer | `slicer_cin` | input capacitance, clk high (fF) | 6.22 | 5.82 | 6.39 | 5.82 | 6.72 | <= 15 | yes |
+| deser | `deser_flop` | bracket ends pass and fail | 1 | 1 | 1 | 1 | 1 | 1 | yes |
+| deser | `deser_flop` | setup, worst of eight flops (ps) | 85 | 125 | 73 | 122 | 59 | | printed |
+| deser | `deser_flop` | hold, worst of eight flops (ps) | -26 | -35 | -21 | -37 | -17 | | printed |
+| deser | `deser_flop` | clk-to-q, slowest (ps) | 191 | 275 | 161 | 264 | 135 | | printed |
+
+Every block works at ss_bcs and ff_wcs, where the passives are set against the transistors. The
+return loss is set by the termination legs, so it follows the resistor corner alone (-13.7 dB at wcs,
+-18.0 dB at bcs). At ff_wcs `ctle_buf` peaks by 2.1 dB, likely because the rppd gate resistor of its
+active-inductor load is highest at wcs while the devices are fastest. This is the over-peaking at fast
+that the Design failures page (CTLE) lists as open.
+
+## Misses
+
+**The CTLE stops equalising at slow_cold.** The whole CTLE has -6.4 dB of gain at 1 GHz at code 0
+and 3.8 dB of peaking at code 15, against 11.8 dB and 17.0 dB at tt, and `ctle_buf` alone reaches only
+1.27 GHz. The likely cause is that at mos_ss, -40 C and 1.14 V the inverter stages, biased at the
+replica's trip point (0.57 V), sit near threshold and draw about a fifth of their tt current (whole
+CTLE 0.41 mA against 1.61 mA, `ctle_buf` 132 uW against 670 uW). The DC gain is a ratio of like
+devices and holds, but the gain at 1 GHz follows gm and falls. The README gives 7.6 dB and 13.5 dB
+for the locked slow corner (125 C) on the same bench, so that corner is not the worst case for the
+CTLE.
+
+The whole lane fails there too. `python3 benches/lane.py --corner slow_cold` (schematic, 14 dB
+channel, PRBS7) found a closed peak-distortion eye at every CTLE code in its AC scan (-551 mV at code
+0, -159 mV at code 11, the best), then ran the transient at code 11 and gave 2 bit errors in 136 bits
+with an eye height of -21 mV at the slicer inputs. At the locked corners the same bench gives no
+error (README).
+
+**The ctle_hf common-mode loop has 16 deg of phase margin at slow_cold** (18 deg at code 15). The loop
+gain rises to 46 dB and the crossover to 65 MHz, where the phase has reached -164 deg. The likely cause
+is the same starved stage, whose output pole falls with its current while the loop gain rises.
+
+**The interpolator DNL is 0.61 LSB at fast_hot** against 0.5. The long steps are about 25 ps,
+against 15.6 ps, from codes 4, 20, 36 and 52 to the next code, early in each quadrant. The likely
+cause is that mos_ff drivers with bcs rppd and MIM give the fastest bank-line edges, so the blend is
+least linear. The INL at fast_hot is 8.1 deg, inside the specification's 16 deg but just above the
+8 deg design target.
+
+**The code-0 peaking is above 4 dB at tt, fast_hot and ff_wcs.** The specification holds this row at
+the slow corner alone and tt already reads 6.0 dB, so these are not misses of the row. At slow_cold
+the figure of -11.5 dB is below 4 dB only because the CTLE attenuates at 1 GHz.
+
+**`pi_phase` ended with an ngspice error at tt, fast_hot and ff_wcs.** At those corners the ckdb
+rise after code 63 (and at tt the cke edge as well) came after the 136 ns stop time, so those measures
+failed. This was a limit of the testbench, not of the block. The run went on and printed the figures
+in the table, but `ckb_spread_ps` in those logs, and `edge_spread_ps` at tt, are not valid. The stop
+time is now 137 ns, and a rerun at tt ended with no error; fast_hot and ff_wcs were not rerun.
+
+The deserialiser flop is slowest at slow_cold (125 ps setup, 275 ps clock-to-q, against 85 ps and
+191 ps at tt). Whether the 100 ps retiming margins still hold there is checked by `deser_margin.sp`,
+which was not run.
+
+## Not run
+
+- The locked slow and fast corners. Signoff runs `rl` and `ctle` there, and the README lists them.
+- The PDK's skewed MOS corners, mos_sf and mos_fs, which are not in `CROSSED`.
+- The transistor lane at the crossings other than slow_cold.
+- The longer unit testbenches of each block, so the following budgets are not checked at the
+  crossings: CM settling within 50 ns (`ctle_hf_settle`), the loops of ctle_mf and ctle_buf
+  (`ctle_mf_cmfb`, `ctle_buf_cmfb`), large-signal compression (`ctle_hf_thd`, `ctle_mf_tran`), vcm
+  start-up (`vcm_startup`), slicer resolution of 5 mV within 300 ps, kickback, power and trim
+  (`slicer_tcq`, `slicer_kick`, `slicer_power`, `slicer_trim`), the slicer offset bench
+  (`benches/slicer.sp`), and the deserialiser's word order and retiming margins (`deser_words`,
+  `deser_margin`).
+- `pi_random.sp` and `clk_rx_noise.sp` at the crossings. Both failed at tt when the table was made,
+  and both run at tt now. `pi_random.sp` read `(e2 < t2)` as an input redirection and asked for two
+  rising edges in a 1.8 ns window, which a running 1 GHz clock does not always give; it now uses `lt`
+  and `gt` and asks for one edge, and reports 8 of 8 windows running at tt. `clk_rx_noise.sp` used
+  `deriv` in `meas`, which ngspice 45 does not support; it now takes the slopes from `deriv()`
+  vectors and reports 3.7 ps rms of added jitter at the first stage at tt, over the 0.5 ps budget
+  (listed in `signoff/pending` as `clk_rx_rj`).
+- Mismatch. Every run uses the corner libraries without mismatch samples.
