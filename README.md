@@ -69,6 +69,10 @@ budget. Both are listed in `signoff/pending`.
 `make lane-stand-ins` runs the same lane with every block replaced by its behavioural stand-in from
 `benches/stand_ins/`. Stand-ins are never used by `signoff`.
 
+`make lane-swaps` starts from that lane and swaps the stand-ins for the transistor blocks one at a
+time, rerunning the lane after each swap. Its last run at tt, all eleven steps with no bit error, is
+in `doc/lane_bringup.md`.
+
 ## Sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it. It judges the rows of the
