@@ -57,8 +57,9 @@ means the part that carries the fix does not exist yet, and the case stands in `
      - Clock duty errors of 2 % move the sampling phases with the code by 30 to 60 ps.
      - medium
      - Duty of 50 +-0.5 % in the clock receiver, sampler phase error over the 64 codes of 10 ps or less.
-     - Lane bench prints ``clk_duty_pct``; the spread over the 64 codes is not measured yet (no ``pi``
-       bench).
+     - Lane bench prints ``clk_duty_pct``. ``benches/unit/pi_phase.sp`` (schematic, tt) puts ckd within
+       4.2 degrees INL over the 64 codes, but ckdb spreads by 28 ps, over the 10 ps. Still open (listed
+       under ``pi_inl``); the signoff ``pi`` bench is not built yet.
    * - R8
      - Calibration that ties only the slicer inputs to vcm never trims the CTLE's own offset.
      - medium
@@ -82,7 +83,8 @@ means the part that carries the fix does not exist yet, and the case stands in `
        power-up can stop it.
      - high
      - Every (sa, sb, w) gives a running clock; interpolator encoder with an asynchronous reset to code 0.
-     - ``benches/unit/pi_random.sp`` for the block; the encoder is not built yet.
+     - ``benches/unit/pi_random.sp`` for the block (eight random control words, clock running in all
+       eight windows at tt, schematic); the encoder is not built yet.
    * - S1
      - Offset calibration starts before the board couplings have charged. With discharged couplings the
        replica takes 435 us (tt) and 606 us (slow) to bring vcm within 10 mV, and vcm is only 94 mV (tt)
