@@ -17,7 +17,7 @@ CORNERS = {
 }
 
 # crossings of the specification's ranges for the unit decks
-# Only tools/ngrun takes these. The lane bench and signoff stay on the three corners above.
+# tools/ngrun and hand runs of the lane bench take these. Signoff stays on the three corners above.
 CROSSED = {
     "slow_cold": dict(mos="ss", res="wcs", cap="wcs", hbt="wcs", dio="ss", vdd=1.14, temp=-40),
     "fast_hot": dict(mos="ff", res="bcs", cap="bcs", hbt="bcs", dio="ff", vdd=1.14, temp=125),
