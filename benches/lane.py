@@ -54,8 +54,8 @@ class Lane:
         self.corner = corner
         self.workdir = pathlib.Path(workdir)
         self.channel = channel
-        conditions = spice.CORNERS.get(corner) or spice.CROSSED.get(corner)
-        self.vdd = conditions["vdd"] if conditions else float(os.environ["SIGNOFF_VDD"])
+        known = spice.conditions(corner)
+        self.vdd = known["vdd"] if known else float(os.environ["SIGNOFF_VDD"])
         self.header = header
         self.netlist = netlist
         self.stand_ins = set(stand_ins)

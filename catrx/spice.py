@@ -26,9 +26,14 @@ CROSSED = {
 }
 
 
+def conditions(corner):
+    """Process, passives, supply and temperature of a locked corner or a crossing; None if unknown."""
+    return CORNERS.get(corner) or CROSSED.get(corner)
+
+
 def corner_header(corner):
     """Model and condition lines for one corner, as signoff writes them, or for a crossing."""
-    c = CORNERS.get(corner) or CROSSED.get(corner)
+    c = conditions(corner)
     if c is None:
         raise ValueError(f"unknown corner {corner!r}; expected one of {sorted(CORNERS) + sorted(CROSSED)}")
     return "\n".join([
