@@ -3,6 +3,8 @@ PYTHON ?= .venv/bin/python
 CORNER ?= tt
 export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
+include logic/logic.mk
+
 .PHONY: all venv channel stand-ins lane lane17 lane-stand-ins lane-swaps unit signoff test clean
 
 all: test
@@ -39,7 +41,7 @@ signoff: venv
 	done
 
 # print the pending list whether or not signoff passed
-test: unit
+test: unit logic-lint
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
