@@ -6,8 +6,8 @@ from numba import njit
 
 FRACTION_BITS = 12
 PHASE_MASK = (1 << (6 + FRACTION_BITS)) - 1
-FREQ_MAX = (1 << 15) - 1
-FREQ_MIN = -(1 << 15)
+FREQ_MAX = 1 << (FRACTION_BITS - 1)
+FREQ_MIN = -FREQ_MAX
 KP_SHIFT_DEFAULT = 1
 KI_SHIFT_DEFAULT = 9
 EDGE_OFFSET = 16
@@ -63,20 +63,20 @@ def clamp_shifts(kp_shift, ki_shift):
 
 
 @njit(cache=True)
-def loop_step(phase, freq, vote, kp_shift, ki_shift, freeze):
-    """Advance (phase, freq) in 6.12 fixed point by one word."""
+def loop_step(phase, freq, vote, kp_shift, ki_shift, freeze, clear=False):
+    """Advance (phase, freq) in 6.12 fixed point by one word; clear zeroes the new freq."""
     kp_shift, ki_shift = clamp_shifts(kp_shift, ki_shift)
     direction = 0 if freeze else sign(vote)
     kp = (1 << FRACTION_BITS) >> kp_shift
     ki = (1 << FRACTION_BITS) >> ki_shift
     new_phase = (phase + direction * kp + freq) & PHASE_MASK
-    new_freq = min(max(freq + direction * ki, FREQ_MIN), FREQ_MAX)
+    new_freq = 0 if clear else min(max(freq + direction * ki, FREQ_MIN), FREQ_MAX)
     return new_phase, new_freq
 
 
-def step(state, vote, kp_shift=KP_SHIFT_DEFAULT, ki_shift=KI_SHIFT_DEFAULT, freeze=False):
+def step(state, vote, kp_shift=KP_SHIFT_DEFAULT, ki_shift=KI_SHIFT_DEFAULT, freeze=False, clear=False):
     """Return the LoopState after one word's vote."""
-    phase, freq = loop_step(state.phase, state.freq, vote, kp_shift, ki_shift, freeze)
+    phase, freq = loop_step(state.phase, state.freq, vote, kp_shift, ki_shift, freeze, clear)
     return LoopState(phase, freq)
 
 
@@ -151,7 +151,7 @@ def walk(sa, sb, count, target):
 @njit(cache=True)
 def cdr_word(phase, freq, prev_data, prev_edge, data_sa, data_sb, data_count,
              edge_sa, edge_sb, edge_count, data_word, edge_word,
-             kp_shift, ki_shift, data_offset, freeze):
+             kp_shift, ki_shift, data_offset, freeze, clear=False):
     """Advance the whole path by one clk125 edge with this word at the input.
 
     Both walkers step towards the targets of the old phase, as the RTL's
@@ -161,7 +161,7 @@ def cdr_word(phase, freq, prev_data, prev_edge, data_sa, data_sb, data_count,
     data_sa, data_sb, data_count = walk(data_sa, data_sb, data_count, (code + data_offset) & 63)
     edge_sa, edge_sb, edge_count = walk(edge_sa, edge_sb, edge_count, (code + EDGE_OFFSET) & 63)
     vote = votes(data_word, edge_word, prev_data, prev_edge)
-    phase, freq = loop_step(phase, freq, vote, kp_shift, ki_shift, freeze)
+    phase, freq = loop_step(phase, freq, vote, kp_shift, ki_shift, freeze, clear)
     prev_data = (data_word >> 15) & 1
     prev_edge = (edge_word >> 15) & 1
     return (phase, freq, prev_data, prev_edge, data_sa, data_sb, data_count,
@@ -176,24 +176,24 @@ def reset_state(code=0, data_offset=0):
 
 
 @njit(cache=True)
-def _run(start, data_words, edge_words, kp_shift, ki_shift, data_offset, freeze, out):
+def _run(start, data_words, edge_words, kp_shift, ki_shift, data_offset, freeze, clear, out):
     state = start
     for n in range(data_words.shape[0]):
         state = cdr_word(state[0], state[1], state[2], state[3], state[4], state[5],
                          state[6], state[7], state[8], state[9],
                          data_words[n], edge_words[n], kp_shift, ki_shift,
-                         data_offset[n], freeze[n])
+                         data_offset[n], freeze[n], clear[n])
         for i in range(10):
             out[n, i] = state[i]
     return state
 
 
 def run(data_words, edge_words, state=None, kp_shift=KP_SHIFT_DEFAULT, ki_shift=KI_SHIFT_DEFAULT,
-        data_offset=0, freeze=False):
+        data_offset=0, freeze=False, clear=False):
     """Run the path over arrays of words; return (final CdrState, trace).
 
     trace has one row a word with the ten CdrState fields after that word's
-    clk125 edge. data_offset and freeze may be scalars or arrays a word.
+    clk125 edge. data_offset, freeze and clear may be scalars or arrays a word.
     """
     data_words = np.asarray(data_words, dtype=np.int64)
     edge_words = np.asarray(edge_words, dtype=np.int64)
@@ -204,8 +204,9 @@ def run(data_words, edge_words, state=None, kp_shift=KP_SHIFT_DEFAULT, ki_shift=
     count = data_words.shape[0]
     offsets = np.broadcast_to(np.asarray(data_offset, dtype=np.int64), (count,)).copy()
     freezes = np.broadcast_to(np.asarray(freeze, dtype=np.bool_), (count,)).copy()
+    clears = np.broadcast_to(np.asarray(clear, dtype=np.bool_), (count,)).copy()
     start = reset_state() if state is None else CdrState(*state)
     trace = np.zeros((count, 10), dtype=np.int64)
     final = _run(tuple(int(v) for v in start), data_words, edge_words,
-                 int(kp_shift), int(ki_shift), offsets, freezes, trace)
+                 int(kp_shift), int(ki_shift), offsets, freezes, clears, trace)
     return CdrState(*(int(v) for v in final)), trace

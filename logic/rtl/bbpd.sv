@@ -23,23 +23,14 @@ module bbpd (
   end
 
   logic [16:0] bits;
-  logic [15:0] samples;
+  logic [15:0] samples, transition, early, late;
 
-  always_comb begin
-    bits    = {data_i, prev_data_q};
-    samples = {edge_i[14:0], prev_edge_q};
-    vote_o  = '0;
-
-    // Count early as +1 and late as -1
-    for (int k = 0; k < 16; k++) begin
-      if (bits[k] != bits[k+1]) begin
-        if (samples[k] == bits[k]) begin
-          vote_o = vote_o + 6'sd1;
-        end else begin
-          vote_o = vote_o - 6'sd1;
-        end
-      end
-    end
-  end
+  // Count early as +1 and late as -1
+  assign bits       = {data_i, prev_data_q};
+  assign samples    = {edge_i[14:0], prev_edge_q};
+  assign transition = bits[16:1] ^ bits[15:0];
+  assign early      = transition & ~(samples ^ bits[15:0]);
+  assign late       = transition & (samples ^ bits[15:0]);
+  assign vote_o     = 6'($countones(early)) - 6'($countones(late));
 
 endmodule

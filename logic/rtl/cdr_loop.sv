@@ -7,6 +7,7 @@ module cdr_loop (
   input  logic [1:0]         kp_shift_i,
   input  logic [3:0]         ki_shift_i,
   input  logic               freeze_i,
+  input  logic               clear_i,
   input  logic               load_i,
   input  logic [5:0]         load_code_i,
   output logic signed [15:0] freq_o,
@@ -14,8 +15,11 @@ module cdr_loop (
   output logic [5:0]         code_o
 );
 
-  localparam logic signed [16:0] FreqMax = 17'sd32767;
-  localparam logic signed [16:0] FreqMin = -17'sd32768;
+  // Limit f to 0.5 code a word, five times the 0.1 code a word of a 200 ppm offset. At the
+  // reset Ki, 2 MHz jitter swings f by 0.06 code a word at most, so the limit does not bind
+  // while tracking, and a loop that runs away on a closed eye cannot wind f far off.
+  localparam logic signed [16:0] FreqMax = 17'sd2048;
+  localparam logic signed [16:0] FreqMin = -17'sd2048;
 
   logic [17:0]        phase_q, phase_d;
   logic signed [15:0] freq_q, freq_d;
@@ -67,7 +71,8 @@ module cdr_loop (
       freq_d = signed'(freq_sum[15:0]);
     end
 
-    // Override the phase and clear the frequency
+    // Clear the frequency alone, or override the phase as well
+    if (clear_i) freq_d = '0;
     if (load_i) begin
       phase_d = {load_code_i, 12'd0};
       freq_d  = '0;

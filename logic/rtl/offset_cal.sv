@@ -32,7 +32,7 @@ module offset_cal #(
   logic [3:0][8:0]    low_ones_q, low_ones_d, high_ones_q, high_ones_d, ones_q, ones_d;
   logic [3:0]         range_q, range_d;
   logic               done_q, done_d;
-  logic [31:0]        decisions;
+  logic [3:0][3:0]    word_ones;
   logic [6:0]         trim_value;
   logic [3:0][8:0]    ones_total;
   logic [3:0]         open_span;
@@ -41,14 +41,15 @@ module offset_cal #(
   logic [8:0]         low_distance, high_distance;
   logic               measured, any_open;
 
-  // Group the decisions of each slicer: D0, D1, E0, E1
-  always_comb begin
-    for (int i = 0; i < 8; i++) begin
-      decisions[i]      = data_i[2 * i];
-      decisions[8 + i]  = data_i[2 * i + 1];
-      decisions[16 + i] = edge_i[2 * i];
-      decisions[24 + i] = edge_i[2 * i + 1];
-    end
+  // Count each slicer's ones in the word: D0, D1, E0, E1
+  assign word_ones[0] = 4'($countones(data_i & 16'h5555));
+  assign word_ones[1] = 4'($countones(data_i & 16'haaaa));
+  assign word_ones[2] = 4'($countones(edge_i & 16'h5555));
+  assign word_ones[3] = 4'($countones(edge_i & 16'haaaa));
+
+  // Sum the ones after the settling words
+  for (genvar s = 0; s < 4; s++) begin : g_ones
+    assign ones_total[s] = (word_q < 8'(SettleWords)) ? 9'd0 : ones_q[s] + 9'(word_ones[s]);
   end
 
   always_comb begin
@@ -67,14 +68,9 @@ module offset_cal #(
     high_distance = '0;
     width       = '0;
 
-    // Count ones after the settling words
+    // Close a measurement on its last word
     measured = (word_q == 8'(SettleWords + MeasureWords - 1));
     for (int s = 0; s < 4; s++) begin
-      ones_total[s] = ones_q[s];
-      for (int i = 0; i < 8; i++) begin
-        ones_total[s] = ones_total[s] + 9'(decisions[8 * s + i]);
-      end
-      if (word_q < 8'(SettleWords)) ones_total[s] = '0;
       open_span[s] = (8'(signed'(high_q[s])) - 8'(signed'(low_q[s]))) > 8'sd1;
     end
     if (phase_q != Idle && phase_q != Finish) begin

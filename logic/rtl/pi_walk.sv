@@ -71,9 +71,7 @@ module pi_walk #(
     end
 
     // Build the thermometer for bank B
-    for (int i = 0; i < 16; i++) begin
-      w_d[i] = (5'(i) < count_d);
-    end
+    w_d = 16'((17'd1 << count_d) - 17'd1);
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin

@@ -21,26 +21,18 @@ module prbs7_chk #(
   logic        lock_q, lock_d;
   logic [16:0] count_sum;
 
+  // Predict each bit from the two taps seven and six bits back
+  assign bits     = {data_i, history_q};
+  assign mismatch = bits[22:7] ^ bits[16:1] ^ bits[15:0];
+
+  // An all-zero word satisfies the recurrence but never occurs in PRBS7
+  assign errors_d = (data_i == 16'd0) ? 5'd16 : 5'($countones(mismatch));
+
+  assign count_sum = {1'b0, count_q} + 17'(errors_d);
+
   always_comb begin
-    // Predict each bit from the two taps seven and six bits back
-    bits = {data_i, history_q};
-    for (int k = 0; k < 16; k++) begin
-      mismatch[k] = bits[k + 7] ^ bits[k + 1] ^ bits[k];
-    end
-
-    // An all-zero word satisfies the recurrence but never occurs in PRBS7
-    if (data_i == 16'd0) begin
-      errors_d = 5'd16;
-    end else begin
-      errors_d = '0;
-      for (int k = 0; k < 16; k++) begin
-        errors_d = errors_d + 5'(mismatch[k]);
-      end
-    end
-
     // Saturate the error counter
-    count_sum = {1'b0, count_q} + 17'(errors_d);
-    count_d   = count_sum[16] ? 16'hffff : count_sum[15:0];
+    count_d = count_sum[16] ? 16'hffff : count_sum[15:0];
     if (clear_i) count_d = '0;
 
     // Lock after clean words, drop it on more errors than one bit error makes

@@ -62,7 +62,7 @@ module rx_logic (
   logic signed [1:0]  loop_sign;
   logic signed [15:0] loop_freq;
   logic [5:0]         loop_code, data_offset, seq_offset;
-  logic               seq_freeze;
+  logic               seq_freeze, freq_clear;
 
   logic        restart, ctle_fixed, trim_fixed, reg_freeze, phase_override, offset_override;
   logic [3:0]  ctle_fixed_code;
@@ -88,6 +88,7 @@ module rx_logic (
     .kp_shift_i (kp_shift),
     .ki_shift_i (ki_shift),
     .freeze_i   (seq_freeze || reg_freeze),
+    .clear_i    (freq_clear),
     .load_i     (phase_override),
     .load_code_i(phase_override_code),
     .freq_o     (loop_freq),
@@ -154,6 +155,7 @@ module rx_logic (
     .cal_o             (ctle_cal_o),
     .trim_o            (trim),
     .loop_freeze_o     (seq_freeze),
+    .freq_clear_o      (freq_clear),
     .data_offset_o     (seq_offset),
     .state_o           (state),
     .flags_o           (flags),

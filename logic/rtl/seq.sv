@@ -36,6 +36,7 @@ module seq #(
   output logic              cal_o,
   output logic [27:0]       trim_o,
   output logic              loop_freeze_o,
+  output logic              freq_clear_o,
   output logic [5:0]        data_offset_o,
 
   // Results and flags
@@ -66,8 +67,15 @@ module seq #(
     SubLock,
     SubMove,
     SubCount,
+    SubReturn,
     SubNext
   } step_e;
+
+  typedef enum logic [1:0] {
+    SideUp,
+    SideDown,
+    SideDone
+  } side_e;
 
   localparam logic [15:0] ScanFirstLast  = 16'(ScanFirstWords - 1);
   localparam logic [15:0] ScanSettleLast = 16'(ScanSettleWords - 1);
@@ -87,9 +95,11 @@ module seq #(
   logic [3:0]         code_q, code_d, search_code_q, search_code_d;
   logic [14:0]        ctle_en_q, ctle_en_d;
   logic [27:0]        trim_q, trim_d;
-  logic [5:0]         offset_q, offset_d, scan_q, scan_d;
-  logic [5:0]         run_q, run_d, best_run_q, best_run_d;
-  logic [5:0]         best_start_q, best_start_d;
+  logic [5:0]         offset_q, offset_d;
+  side_e              side_q, side_d;
+  logic [5:0]         high_q, high_d, low_q, low_d;
+  logic [4:0]         run;
+  logic signed [6:0]  ends_sum;
   logic [4:0]         span_q, span_d;
   logic [5:0]         centre_q, centre_d;
   logic [3:0]         chosen_q, chosen_d;
@@ -98,7 +108,7 @@ module seq #(
   logic [5:0]         flags_q, flags_d;
   logic [3:0]         range_q, range_d;
   logic               cal_start_q, cal_start_d;
-  logic               freeze;
+  logic               freeze, freq_clear;
   logic               window_clear;
   logic [8:0]         window_q, window_d;
   logic signed [9:0]  vote_sum_q, vote_sum_d, vote_total;
@@ -137,10 +147,9 @@ module seq #(
     code_d        = code_q;
     search_code_d = search_code_q;
     offset_d      = offset_q;
-    scan_d        = scan_q;
-    run_d         = run_q;
-    best_run_d    = best_run_q;
-    best_start_d  = best_start_q;
+    side_d        = side_q;
+    high_d        = high_q;
+    low_d         = low_q;
     span_d        = span_q;
     centre_d      = centre_q;
     chosen_d      = chosen_q;
@@ -153,6 +162,8 @@ module seq #(
     window_clear  = 1'b0;
     freeze        = 1'b1;
     errors_sum    = errors_q + 17'(word_errors_i);
+    run           = 5'(high_q - low_q + 6'd1);
+    ends_sum      = 7'(signed'(high_q)) + 7'(signed'(low_q));
     move_words    = '0;
     ctle_en_d     = '0;
     trim_d        = '0;
@@ -249,21 +260,19 @@ module seq #(
             end
           end
 
-          // A code that cannot lock scores an empty span
+          // Start from an empty run (high -1, low 0); a code that cannot lock keeps it
           SubLock: begin
             freeze = 1'b0;
+            high_d = 6'h3f;
+            low_d  = '0;
             if (locked) begin
               step_d       = SubMove;
               count_d      = '0;
-              scan_d       = 6'(ScanMin);
-              offset_d     = 6'(ScanMin);
-              run_d        = '0;
-              best_run_d   = '0;
-              best_start_d = '0;
+              offset_d     = '0;
+              side_d       = SideUp;
               first_move_d = 1'b1;
             end else if (count_q >= lock_timeout_i) begin
-              step_d     = SubNext;
-              best_run_d = '0;
+              step_d = SubNext;
             end
           end
 
@@ -278,39 +287,61 @@ module seq #(
             end
           end
 
-          // Track the widest run of error-free offsets
+          // Widen the clean run outwards from offset 0 and end each side at its first error,
+          // so the loop never runs on a data sampler that is deep in errors
           SubCount: begin
             freeze   = 1'b0;
             errors_d = errors_sum;
-            if (count_q >= dwell - 16'd1) begin
+            if (errors_sum != 17'd0 || count_q >= dwell - 16'd1) begin
               count_d = '0;
-              if (errors_sum == 17'd0) begin
-                run_d = run_q + 6'd1;
-                if (run_q + 6'd1 > best_run_q) begin
-                  best_run_d   = run_q + 6'd1;
-                  best_start_d = scan_q - run_q;
+              step_d  = SubReturn;
+              side_d  = SideDone;
+              if (errors_sum != 17'd0) begin
+                if (side_q == SideUp && offset_q != '0) side_d = SideDown;
+              end else if (side_q == SideUp) begin
+                high_d = offset_q;
+                side_d = SideDown;
+                if (offset_q != 6'(ScanMax)) begin
+                  step_d   = SubMove;
+                  side_d   = SideUp;
+                  offset_d = offset_q + 6'd1;
                 end
               end else begin
-                run_d = '0;
+                low_d = offset_q;
+                if (offset_q != 6'(ScanMin)) begin
+                  step_d   = SubMove;
+                  side_d   = SideDown;
+                  offset_d = offset_q - 6'd1;
+                end
               end
-              if (scan_q == 6'(ScanMax)) begin
-                step_d = SubNext;
-              end else begin
-                step_d   = SubMove;
-                scan_d   = scan_q + 6'd1;
-                offset_d = scan_q + 6'd1;
-              end
+            end
+          end
+
+          // Walk back to offset 0 one code a word, then scan the lower side
+          SubReturn: begin
+            freeze  = 1'b0;
+            count_d = '0;
+            if (offset_q[5]) begin
+              offset_d = offset_q + 6'd1;
+            end else if (offset_q != '0) begin
+              offset_d = offset_q - 6'd1;
+            end else if (side_q == SideDown) begin
+              step_d       = SubMove;
+              offset_d     = 6'h3f;
+              first_move_d = 1'b1;
+            end else begin
+              step_d = SubNext;
             end
           end
 
           // Keep the code with the widest span, the lower code on a tie
           SubNext: begin
-            span_table_d[5 * search_code_q +: 5] = best_run_q[4:0];
+            span_table_d[5 * search_code_q +: 5] = run;
             offset_d = '0;
-            if (best_run_q[4:0] > span_q) begin
-              span_d   = best_run_q[4:0];
+            if (run > span_q) begin
+              span_d   = run;
               chosen_d = search_code_q;
-              centre_d = best_start_q + ((best_run_q - 6'd1) >> 1);
+              centre_d = 6'(ends_sum >>> 1);
             end
             count_d = '0;
             timer_d = '0;
@@ -388,10 +419,12 @@ module seq #(
       step_d  = SubSettle;
     end
 
+    // Start every lock and every CTLE code from zero frequency
+    freq_clear = (state_q == StReset) || (code_d != code_q) ||
+                 (state_d == StCdrLock && state_q != StCdrLock);
+
     // Drive the boost thermometer and the trims from registers
-    for (int i = 0; i < 15; i++) begin
-      ctle_en_d[i] = (4'(i) < code_d);
-    end
+    ctle_en_d = 15'((16'd1 << code_d) - 16'd1);
     trim_d = trim_fixed_i ? trim_fixed_value_i : cal_trim;
 
     // Sum the applied vote signs over a window to judge settling
@@ -422,10 +455,9 @@ module seq #(
       ctle_en_q     <= '0;
       trim_q        <= '0;
       offset_q      <= '0;
-      scan_q        <= '0;
-      run_q         <= '0;
-      best_run_q    <= '0;
-      best_start_q  <= '0;
+      side_q        <= SideUp;
+      high_q        <= '0;
+      low_q         <= '0;
       span_q        <= '0;
       centre_q      <= '0;
       chosen_q      <= '0;
@@ -448,10 +480,9 @@ module seq #(
       ctle_en_q     <= ctle_en_d;
       trim_q        <= trim_d;
       offset_q      <= offset_d;
-      scan_q        <= scan_d;
-      run_q         <= run_d;
-      best_run_q    <= best_run_d;
-      best_start_q  <= best_start_d;
+      side_q        <= side_d;
+      high_q        <= high_d;
+      low_q         <= low_d;
       span_q        <= span_d;
       centre_q      <= centre_d;
       chosen_q      <= chosen_d;
@@ -468,6 +499,7 @@ module seq #(
   end
 
   assign loop_freeze_o = freeze;
+  assign freq_clear_o  = freq_clear;
   assign ctle_en_o     = ctle_en_q;
   assign cal_o         = cal_busy;
   assign trim_o        = trim_q;

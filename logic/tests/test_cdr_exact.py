@@ -12,15 +12,17 @@ BUILD = ROOT / "build" / "logic" / "cdr_exact"
 SEED = 20240
 WORDS = 1500
 
-# Gain shifts, start code, data offset and early bias (None swings) of each run.
-# The last run holds the votes early long enough to saturate f.
+# Gain shifts, start code, data offset, early bias (None swings) and the word of a training
+# restart (None for none) of each run. The restart freezes the loop and clears f on its way
+# back to CDR_LOCK. The last run holds the votes early long enough to saturate f.
 RUNS = [
-    (0, 7, 13, 5, None),
-    (2, 12, 40, -9, None),
-    (1, 6, 62, 0, None),
-    (1, 6, 7, 3, 0.97),
+    (0, 7, 13, 5, None, None),
+    (2, 12, 40, -9, None, None),
+    (1, 6, 62, 0, None, 500),
+    (1, 6, 7, 3, 0.97, None),
 ]
 
+CTRL_RESTART = 1 << 0
 CTRL_CTLE_FIXED = 1 << 1
 CTRL_TRIM_FIXED = 1 << 2
 CTRL_PHASE_OVERRIDE = 1 << 4
@@ -112,6 +114,7 @@ if cocotb is not None:
             "edge_word": int(dut.u_deser16.edge_q.value),
             "load": int(dut.u_cdr_loop.load_i.value),
             "freeze": int(dut.u_cdr_loop.freeze_i.value),
+            "clear": int(dut.u_cdr_loop.clear_i.value),
             "offset": int(dut.u_pi_enc.data_offset_i.value),
             "phase": int(dut.u_cdr_loop.phase_q.value),
             "freq": dut.u_cdr_loop.freq_q.value.to_signed(),
@@ -124,7 +127,12 @@ if cocotb is not None:
             "code": int(dut.phase_code_o.value),
         }
 
-    async def compare_run(dut, run, kp_shift, ki_shift, start_code, data_offset, early_bias):
+    async def restart_at(dut, word, control):
+        for _ in range(word):
+            await RisingEdge(dut.clk125_o)
+        await write_register(dut, 0x01, control | CTRL_RESTART)
+
+    async def compare_run(dut, run, kp_shift, ki_shift, start_code, data_offset, early_bias, restart_word):
         """Hold the loop at start_code, release it under a seeded stimulus and compare."""
         from model import cdr
 
@@ -147,6 +155,8 @@ if cocotb is not None:
         for _ in range(4):
             await RisingEdge(dut.clk125_o)
         await write_register(dut, 0x01, control)
+        if restart_word is not None:
+            cocotb.start_soon(restart_at(dut, restart_word, control))
         await recorder
         driver.cancel()
 
@@ -171,7 +181,8 @@ if cocotb is not None:
         _, trace = cdr.run([r["data_word"] for r in rows], [r["edge_word"] for r in rows],
                            state=state, kp_shift=kp_shift, ki_shift=ki_shift,
                            data_offset=[r["offset"] - 64 * (r["offset"] >= 32) for r in controls],
-                           freeze=[bool(r["freeze"]) for r in controls])
+                           freeze=[bool(r["freeze"]) for r in controls],
+                           clear=[bool(r["clear"]) for r in controls])
 
         # Compare every word and check the walk rule on the RTL's lines
         mismatches = 0
@@ -193,10 +204,11 @@ if cocotb is not None:
             codes.add(r["code"])
             previous = r
         freq_range = (min(r["freq"] for r in rows), max(r["freq"] for r in rows))
+        cleared = sum(1 for r in controls if r["clear"] and r["freq"] != 0)
         dut._log.info("run %d: words compared = %d, mismatches = %d, select flips = %d, "
-                      "codes visited = %d, f from %d to %d", run, len(rows), mismatches, flips,
-                      len(codes), *freq_range)
-        return mismatches, flips, len(codes), freq_range
+                      "codes visited = %d, f from %d to %d, f cleared from non-zero %d times",
+                      run, len(rows), mismatches, flips, len(codes), *freq_range, cleared)
+        return mismatches, flips, len(codes), freq_range, cleared
 
     @cocotb.test()
     async def cdr_matches_model(dut):
@@ -224,7 +236,10 @@ if cocotb is not None:
             results.append(await compare_run(dut, run, *settings))
 
         assert results[-1][3][1] == cdr.FREQ_MAX, "f did not reach saturation"
-        for run, (mismatches, flips, codes, _) in enumerate(results):
+        for run, settings in enumerate(RUNS):
+            if settings[-1] is not None:
+                assert results[run][4] >= 1, f"run {run}: the restart never cleared a non-zero f"
+        for run, (mismatches, flips, codes, _, _) in enumerate(results):
             assert mismatches == 0, f"run {run}: {mismatches} words differ between RTL and model"
             assert codes == 64, f"run {run}: loop visited only {codes} codes"
             assert flips >= 8, f"run {run}: only {flips} select flips, the walk was not exercised"

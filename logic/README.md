@@ -59,8 +59,10 @@ used exactly once.
 ## Loop filter
 
 The phase is 18 bits, 6 integer bits (the interpolator code) and 12 fraction bits. The frequency
-term `f` is a signed 16-bit value with 12 fraction bits (codes a word), saturating at -8 and
-+8 - 2^-12. With s = sign(vote), where sign(0) = 0, each word does
+term `f` is a signed 16-bit value with 12 fraction bits (codes a word), saturating at ±0.5 code a
+word (±2048). A 200 ppm offset needs 0.1 code a word, so the limit leaves a margin of five while a
+loop that runs away on a closed eye cannot wind `f` far off. With s = sign(vote), where
+sign(0) = 0, each word does
 
 ```
 phase = (phase + Kp * s + f) mod 64
@@ -72,8 +74,10 @@ samples later. Kp is 2^-KP_SHIFT codes (KP_SHIFT 0 to 2, reset 1) and Ki is 2^-K
 (KI_SHIFT 6 to 12, reset 9). The loop code is the integer part of the phase, truncated.
 
 A freeze (from the sequencer or the `LOOP_FREEZE` bit) forces s to 0, so `f` holds and the phase keeps
-moving at the rate `f`. The phase override loads the code from `PHASE_OVERRIDE` with zero fraction
-and clears `f` on every word while it is set.
+moving at the rate `f`. The sequencer clears `f` and leaves the phase alone in RESET, on every change
+of the CTLE code and on entering CDR_LOCK, so each lock starts from zero frequency. The cleared word
+still moves the phase by its old `f`. The phase override loads the code from `PHASE_OVERRIDE` with
+zero fraction and clears `f` on every word while it is set.
 
 ## Interpolator control
 
@@ -115,7 +119,7 @@ After reset the sequencer runs through the states below without software help. T
 | 0 | RESET | clears results and flags | 1 |
 | 1 | WAIT | lets the board couplings charge, loop frozen | `WAIT_LENGTH` x 16 (reset 125 008, 1.000 ms) |
 | 2 | OFFSET_CAL | calibrates the four slicers at the `CTLE_FIXED` code | 363 |
-| 3 | CTLE_SEARCH | scores every CTLE code by its error-free span | about 16 x (950 + 31 x `SCAN_DWELL`) |
+| 3 | CTLE_SEARCH | scores every CTLE code by its error-free span | per code, about 700 + (`SCAN_DWELL` + 9) x span if it locks, 380 + `LOCK_TIMEOUT` if not |
 | 4 | RECAL | calibrates again at the chosen code | 363 |
 | 5 | CDR_LOCK | waits for PRBS lock and a settled loop | 256 to `LOCK_TIMEOUT` |
 | 6 | RUN | normal operation | |
@@ -136,12 +140,17 @@ nearer 128, the lower trim on a tie. The whole calibration takes 363 words.
 
 **CTLE search.** For each code from 0 to 15 the sequencer sets the code, waits 16 words, calibrates
 the offsets at that code, and releases the loop. Once the loop is locked (as in CDR_LOCK) it scans the
-data offset from -15 to +15 codes with the loop running. At each offset it waits (32 words at the
-first offset, 8 at the others) and then sums the checker's mismatches over `SCAN_DWELL` words. The
-code's span is its longest run of error-free offsets. A code that does not lock within `LOCK_TIMEOUT`
-words scores 0. The code with the widest span wins, and a tie goes to the lower code. If every span
-is 0, the sequencer goes to FAIL with `SEARCH_FAIL`. The centre of the winning run (rounded towards
-the lower offset) becomes the data offset in CDR_LOCK and RUN.
+data offset with the loop running, outwards from 0. It steps up from 0 towards +15 and stops at the
+first offset with a mismatch, walks the offset back to 0 one code a word, and then steps down from -1
+towards -15 in the same way. At each offset it waits (32 words at the first offset of a side, 8 at
+the others) and then sums the checker's mismatches over `SCAN_DWELL` words, ending the count at the
+first mismatch. The data samples also feed the phase detector, so the scan never goes past an
+offset with errors, because wrong data there would pull the loop away. The code's span is the run of
+error-free offsets that contains 0, and it is 0 if offset 0 has errors (the lower side is then
+skipped) or if the code does not lock within `LOCK_TIMEOUT` words. The code with the widest span wins,
+and a tie goes to the lower code. If every span is 0, the sequencer goes to FAIL with `SEARCH_FAIL`.
+The centre of the winning run (rounded towards the lower offset) becomes the data offset in CDR_LOCK
+and RUN.
 
 **Lock.** The loop counts as settled when the sum of its applied vote signs over a 256-word window
 lies within ±32. The window restarts when the loop is released. Lock needs the PRBS checker locked
@@ -189,9 +198,9 @@ from clk250 in a flop, drive the bus from the falling edge of `clk125_o`.
 | | | 5 | 0 | RO | CTLE cal mode |
 | 0x0b | ERROR_COUNT | 15:0 | 0 | RO | saturating mismatch count, any write clears |
 | 0x0c | PHASE_CODE | 5:0 | 0 | RO | loop code |
-| 0x0d | FREQUENCY | 15:0 | 0 | RO | loop `f`, two's complement with 12 fraction bits |
+| 0x0d | FREQUENCY | 15:0 | 0 | RO | loop `f`, two's complement with 12 fraction bits, -2048 to 2048 |
 | 0x0e | CTLE_CODE | 3:0 | 0 | RO | CTLE code on `ctle_en_o` |
-| 0x0f | MARGIN | 4:0 | 0 | RO | error-free span of the chosen code, in interpolator codes |
+| 0x0f | MARGIN | 4:0 | 0 | RO | error-free span around offset 0 at the chosen code, in interpolator codes |
 | | | 13:8 | 0 | RO | centre of that span (two's complement) |
 | 0x10 to 0x13 | TRIM_FIXED_D0, D1, E0, E1 | 6:0 | 0 | RW | trims for `TRIM_FIXED_EN`, sign-magnitude |
 | 0x14 to 0x17 | TRIM_D0, D1, E0, E1 | 6:0 | 0 | RO | trims on the outputs, sign-magnitude |
@@ -220,17 +229,19 @@ return plain ints and are compiled with numba, so they can be called from other 
 | function | returns |
 |---|---|
 | `votes(data_word, edge_word, prev_data, prev_edge)` | the word's vote, using bit 15 of the previous data and edge words |
-| `loop_step(phase, freq, vote, kp_shift, ki_shift, freeze)` | new `(phase, freq)` |
-| `step(state, vote, kp_shift=1, ki_shift=9, freeze=False)` | new `LoopState(phase, freq)` |
+| `loop_step(phase, freq, vote, kp_shift, ki_shift, freeze, clear=False)` | new `(phase, freq)` |
+| `step(state, vote, kp_shift=1, ki_shift=9, freeze=False, clear=False)` | new `LoopState(phase, freq)` |
 | `encode(code)` | canonical `(sa, sb, count)` |
 | `decode(sa, sb, count)` | the code those lines give |
 | `walk(sa, sb, count, target)` | the lines after one step |
-| `cdr_word(*state, data_word, edge_word, kp_shift, ki_shift, data_offset, freeze)` | the ten `CdrState` fields after one clk125 edge |
+| `cdr_word(*state, data_word, edge_word, kp_shift, ki_shift, data_offset, freeze, clear=False)` | the ten `CdrState` fields after one clk125 edge |
 | `reset_state(code=0, data_offset=0)` | a `CdrState` with settled lines |
 | `run(data_words, edge_words, state=None, ...)` | final `CdrState` and a trace of it a word |
 
 `cdr_word` steps both walkers towards the targets of the old phase and then applies the word's vote
-to the loop, exactly as the registers do on one clk125 edge.
+to the loop, exactly as the registers do on one clk125 edge. `clear` is the sequencer's frequency
+clear, which zeroes the new `f`. `run` takes `data_offset`, `freeze` and `clear` as scalars or as
+arrays with one value a word.
 
 ## Lint and tests
 
@@ -248,8 +259,14 @@ vvp -n build/logic_rtl/reset_tb.vvp
 check with reset asserted and no clock, with reset held on a running clock, and over 400 clk250
 cycles after release. `test_cdr_exact.py` feeds a seeded word sequence to the RTL and to
 `model/cdr.py` and compares the phase, `f` and both sets of interpolator lines on every word, and
-checks the walk rule on every step.
+checks the walk rule on every step. One of its runs restarts the training halfway, so the freeze and
+the frequency clear are compared as well, and another holds the votes early until `f` saturates.
 
 Icarus prints "sorry: constant selects in always_* processes are not fully supported" for several
 blocks. The message only means the process wakes on every bit of the vector, and it does not change
 the result.
+
+Loops over the bits of a word inside `always_comb` slowed Icarus down by a factor of three, so the
+phase detector, the PRBS checker, the ones counts of the offset calibration and the thermometers are
+written as vector expressions and `$countones`. Keep new per-bit logic in that form, because the
+cocotb training runs spend much of their time in the simulator.
