@@ -1,0 +1,1 @@
+"""Receiver logic: RTL, testbenches and training on the link model"""

@@ -114,3 +114,19 @@ setting, and the log says so.
 **One sign switch per side left floating trim sources.** The trip point drifted 0.7 mV between cycles and +0 differed from -0. Fix: a decoded enable per unit.
 
 **Trim units gated by the inputs reached only 22 mV at slow and nearly doubled the input capacitance.** Fix: units gated by a local replica reference that does not load the inputs.
+
+## Logic
+
+**Variable double index into a packed array.** Icarus rejected `decisions[s][i]` with a variable slicer index ("Array index expressions must be constant"). Fix: one flat vector indexed `8*s+i`.
+
+**Margin scan from one end to the other with the loop running.** Scanning the data offset from -15 to +15 codes put the data sampler deep in errors, whose decisions pulled the phase detector one way: the loop moved 72 codes in 64 words and every span read 0 or 1. Fix: scan outwards from offset 0, end each side at its first errored offset and walk back to 0 one code a word.
+
+**Frequency term wound up over closed-eye codes.** The loop's frequency term saturated at 8 codes a word and was never cleared, so after the closed-eye CTLE codes CDR_LOCK started at -7.2 codes a word and could not lock at 200 ppm. Fix: clear it in RESET, on every CTLE code change and on entering CDR_LOCK, and limit it to 0.5 code a word (200 ppm needs 0.1).
+
+**Per-bit loops cost Icarus 290 us a half-word.** Data-dependent `for` loops inside `always_comb` (PRBS check, votes, calibration counts) made a full training take 30 to 90 s. Fix: vector expressions with `$countones`, 92 us a half-word.
+
+**Register writes lost during the reset synchroniser.** Writes made before the clk125 reset synchroniser released were dropped, so WAIT ran its full 1 ms in the testbench. Fix: the testbench waits four clk125 edges after reset, and the register table states the rule.
+
+**A cancelled cocotb task ended a test as passed.** Awaiting a cancelled driver task in cocotb 2.1 ended the test before any check ran. Fix: the driver is not awaited after cancel, and the bench checks that each test printed its summary line.
+
+**Icarus clock too slow from Python.** cocotb's Python clock cost 85 us a clk250 edge. Fix: the GPI clock (`Clock(..., impl="gpi")`), 12 us.
