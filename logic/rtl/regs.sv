@@ -86,7 +86,7 @@ module regs (
       restart_q             <= 1'b0;
       error_clear_q         <= 1'b0;
       ctle_fixed_code_q     <= '0;
-      kp_shift_q            <= 2'd1;
+      kp_shift_q            <= 2'd2;
       ki_shift_q            <= 4'd9;
       phase_override_code_q <= '0;
       offset_override_q     <= '0;

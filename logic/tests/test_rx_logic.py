@@ -479,7 +479,7 @@ async def test_registers(dut):
     await bench.power_up()
     bus = bench.bus
 
-    resets = {regmap.ID: regmap.ID_VALUE, regmap.CTRL: 0, regmap.CTLE_FIXED: 0, regmap.LOOP_GAIN: 9 << 8 | 1,
+    resets = {regmap.ID: regmap.ID_VALUE, regmap.CTRL: 0, regmap.CTLE_FIXED: 0, regmap.LOOP_GAIN: 9 << 8 | 2,
               regmap.PHASE_OVERRIDE: 0, regmap.OFFSET_OVERRIDE: 0, regmap.WAIT_LENGTH: regmap.WAIT_LENGTH_RESET,
               regmap.SCAN_DWELL: 64, regmap.LOCK_TIMEOUT: 4096}
     for address, value in resets.items():

@@ -130,3 +130,21 @@ setting, and the log says so.
 **A cancelled cocotb task ended a test as passed.** Awaiting a cancelled driver task in cocotb 2.1 ended the test before any check ran. Fix: the driver is not awaited after cancel, and the bench checks that each test printed its summary line.
 
 **Icarus clock too slow from Python.** cocotb's Python clock cost 85 us a clk250 edge. Fix: the GPI clock (`Clock(..., impl="gpi")`), 12 us.
+
+## Link model
+
+**An operating point for every analysis.** Every ngspice analysis restarted from a fresh operating point with gmin stepping (1.2 to 1.4 s each), so the 16-code front-end deck took 80 s. Fix: solve one operating point, load its node voltages as nodesets, and take noise and offset at three codes.
+
+**Transistor slicers as the AC load.** Four latches made each operating point about three times slower. Fix: measure the four slicers' input capacitance once at 1 GHz (21 fF a side at tt) and load the front end with that.
+
+**`.save` stops `.noise`.** A `.save` line gave "no data saved for Noise analysis". Fix: no `.save` in a deck that runs `.noise`.
+
+**`onoise_total` read as a power.** Its square root gave 45 mV instead of 2.0 mV. Fix: ngspice 45 gives the integrated rms voltage without `sqrnoise`.
+
+**Control-loop vectors lost between analyses.** Vectors made after an analysis vanished at the next one, so a bisection and a DC loop read undefined values. Fix: keep them in the const plot or in string variables, and sweep ctle_buf with one DC sweep of a floating source (6 s instead of 98 s).
+
+**Trip search window too narrow.** A fixed 1.8 mV-per-code window missed the trip at code 63 (LSB 4.2 mV in an early slicer) and at code 31 (trim not linear). Fix: search code 0, then the top code in a wide window, then the rest within 30 % of the span.
+
+**Synthetic best code off by one.** The tallest synthetic eye was at best_code + 1 because the smooth base pulse has a first post-cursor of its own. Fix: cancel that post-cursor at best_code.
+
+**Loop dither over the booking.** With Kp = 2^-1 the bit-exact loop dithered 6.1 to 7.8 codes peak to peak at 200 ppm on the schematic tables, against the +-2.5 codes that the timing budget books. Fix: Kp = 2^-2 at reset, 3.5 to 3.7 codes at slow, with JTOL still 0.52 to 0.59 UIpp (300,000-bit points, slow tables, Ki 2^-8 to 2^-11).

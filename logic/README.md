@@ -70,7 +70,7 @@ f     = saturate(f + Ki * s)
 ```
 
 in that order, so the phase update uses the old `f`. A positive vote moves the code up, which
-samples later. Kp is 2^-KP_SHIFT codes (KP_SHIFT 0 to 2, reset 1) and Ki is 2^-KI_SHIFT codes a word
+samples later. Kp is 2^-KP_SHIFT codes (KP_SHIFT 0 to 2, reset 2) and Ki is 2^-KI_SHIFT codes a word
 (KI_SHIFT 6 to 12, reset 9). The loop code is the integer part of the phase, truncated.
 
 A freeze (from the sequencer or the `LOOP_FREEZE` bit) forces s to 0, so `f` holds and the phase keeps
@@ -178,7 +178,7 @@ from clk250 in a flop, drive the bus from the falling edge of `clk125_o`.
 | | | 4 | 0 | RW | `PHASE_OVERRIDE_EN` |
 | | | 5 | 0 | RW | `OFFSET_OVERRIDE_EN` |
 | 0x02 | CTLE_FIXED | 3:0 | 0 | RW | CTLE code for the first calibration and for `CTLE_FIXED_EN` |
-| 0x03 | LOOP_GAIN | 1:0 | 1 | RW | KP_SHIFT, Kp = 2^-KP_SHIFT, written values above 2 store 2 |
+| 0x03 | LOOP_GAIN | 1:0 | 2 | RW | KP_SHIFT, Kp = 2^-KP_SHIFT, written values above 2 store 2 |
 | | | 11:8 | 9 | RW | KI_SHIFT, Ki = 2^-KI_SHIFT, written values are limited to 6..12 |
 | 0x04 | PHASE_OVERRIDE | 5:0 | 0 | RW | loop code while `PHASE_OVERRIDE_EN` is set |
 | 0x05 | OFFSET_OVERRIDE | 5:0 | 0 | RW | data offset (two's complement) while `OFFSET_OVERRIDE_EN` is set |
@@ -230,7 +230,7 @@ return plain ints and are compiled with numba, so they can be called from other 
 |---|---|
 | `votes(data_word, edge_word, prev_data, prev_edge)` | the word's vote, using bit 15 of the previous data and edge words |
 | `loop_step(phase, freq, vote, kp_shift, ki_shift, freeze, clear=False)` | new `(phase, freq)` |
-| `step(state, vote, kp_shift=1, ki_shift=9, freeze=False, clear=False)` | new `LoopState(phase, freq)` |
+| `step(state, vote, kp_shift=2, ki_shift=9, freeze=False, clear=False)` | new `LoopState(phase, freq)` |
 | `encode(code)` | canonical `(sa, sb, count)` |
 | `decode(sa, sb, count)` | the code those lines give |
 | `walk(sa, sb, count, target)` | the lines after one step |
