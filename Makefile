@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 include logic/logic.mk
 
-.PHONY: all venv channel stand-ins lane lane17 lane-stand-ins lane-swaps unit signoff test clean
+.PHONY: all venv channel stand-ins model lane lane-scan lane17 lane-stand-ins lane-swaps unit signoff test clean
 
 all: test
 
@@ -22,13 +22,21 @@ channel: venv
 stand-ins:
 	$(PYTHON) benches/stand_ins/make_stand_ins.py
 
-# transistor lane at one corner, outside signoff, with its eye plot
+# measure the blocks, build the link model and train the logic on it, at one corner
+model: venv
+	$(PYTHON) benches/lane.py --stage model --corner $(CORNER) --dir build/model-bench/$(CORNER)
+
+# train first, then run the transistor lane on the logic's codes, with its eye plot
 lane: venv
 	$(PYTHON) benches/lane.py --corner $(CORNER) --plot doc/eye_$(CORNER).png
 
+# the transistor lane on codes from the bench's own AC and clock-path scan, no logic
+lane-scan: venv
+	$(PYTHON) benches/lane.py --codes scan --corner $(CORNER) --dir build/lane/scan-$(CORNER)
+
 # the same lane with every leaf replaced by its behavioural stand-in
 lane-stand-ins: venv
-	$(PYTHON) benches/lane.py --corner $(CORNER) --stand-ins all --dir build/lane/stand-ins-$(CORNER)
+	$(PYTHON) benches/lane.py --codes scan --corner $(CORNER) --stand-ins all --dir build/lane/stand-ins-$(CORNER)
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
@@ -50,7 +58,7 @@ clean:
 
 # stretch: the same lane through the 17 dB channel
 lane17: venv
-	$(PYTHON) benches/lane.py --corner tt --channel ch17 --dir build/lane/ch17-tt
+	$(PYTHON) benches/lane.py --codes scan --corner tt --channel ch17 --dir build/lane/ch17-tt
 
 # rerun the lane after each stand-in is swapped for its transistor block, table in doc/lane_bringup.md
 lane-swaps: venv
@@ -60,3 +68,13 @@ lane-swaps: venv
 .PHONY: crossed-corners
 crossed-corners: venv
 	$(PYTHON) tools/crossed_corners
+
+# interpolator spacing over the 64 codes with clk_rx in front (R7), table in build/pi_spread/table.md
+.PHONY: pi-spread
+pi-spread: venv
+	$(PYTHON) tools/pi_spread --corners tt,slow
+
+# added random jitter of clk_rx and the data interpolator from seeded noise sources, outside CI
+.PHONY: clock-jitter
+clock-jitter: venv
+	$(PYTHON) tools/clock_jitter --corners tt,slow

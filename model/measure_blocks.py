@@ -66,8 +66,9 @@ KICK_SINE_V = 0.01
 
 # interpolator
 PI_CLOCK_CODE = 0
-# clk_rx and the interpolator add this RJ until a seeded-noise transient of the clock path gives one
-ASSUMED_CLOCK_RJ_S = 0.5e-12
+# RJ that clk_rx and the data interpolator add at ckd: the larger of the seeded-noise transients of
+# tools/clock_jitter (0.21 ps at tt, 0.39 ps at slow, doc/clock_jitter.md), taken at every corner
+ASSUMED_CLOCK_RJ_S = 0.39e-12
 # benches/unit/deser_words.sp gives 9.1 ns at tt from the ckd edge that samples dout0 to the clk250 edge
 # that presents it. A model call already carries one half-word (4 ns) of that, so one more is added.
 DESER_LATENCY_WORDS = 1
@@ -760,8 +761,8 @@ def measure(header, netlist, workdir, corner_vdd, corner="tt"):
         f"gamma {GAMMA:g}), kick {kick['kick_v'] * 1e3:+.3f} mV per neighbour decision")
     log(f"best CTLE code {tables['best_code']} (widest model eye), main cursor {rows[tables['best_code']][1]:.1f} mV, "
         f"CTLE output noise {frontend['noise_v'][tables['best_code']] * 1e3:.3f} mV rms there")
-    log(f"clk_rx and interpolator RJ assumed {ASSUMED_CLOCK_RJ_S * 1e12:.2g} ps rms until the seeded-noise "
-        "transient records one")
+    log(f"clk_rx and interpolator RJ {ASSUMED_CLOCK_RJ_S * 1e12:.2g} ps rms, from the slow corner's seeded-noise "
+        "transient (doc/clock_jitter.md)")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"measured in {clock.perf_counter() - started:.0f} s, {cpu.ru_utime + cpu.ru_stime:.0f} CPU s in ngspice")
     return tables

@@ -29,11 +29,12 @@ cleb ckeb 0 50f
 .control
 
 * output noise with the clock held at its crossing point
+* onoise_total is already an rms voltage, so it is taken as it is.
 noise v(xrx.b0) vip dec 20 1meg 100g
-let vn = sqrt(onoise_total)
+let vn = onoise_total
 set vn_first = "$&vn"
 noise v(ck0) vip dec 20 1meg 100g
-let vn = sqrt(onoise_total)
+let vn = onoise_total
 set vn_out = "$&vn"
 
 * slopes at the same nodes with the clock running
