@@ -22,6 +22,10 @@ PATTERN_BITS = 127
 LEAVES = ["rx_pad", "rx_term", "ctle_hf", "ctle_mf", "ctle_buf", "bias_gen",
           "clk_rx", "pi", "slicer", "deser"]
 LEVELS = ["ctle", "rx_afe", "rx_clk", "rx_lane"]
+SLICERS = ("d0", "d1", "e0", "e1")
+TRIM_BITS = 7
+TRIM_MAX = 2 ** (TRIM_BITS - 1) - 1
+CTLE_CODES = 16
 
 # bench sources
 TX_EMF = 1.6            # Vppd, 800 mVppd into a matched load
@@ -47,6 +51,42 @@ def pi_controls(code):
     sb = quadrant in (2, 3)
     w = step if quadrant in (0, 2) else 16 - step
     return int(sa), int(sb), w
+
+
+def trim_lines(value):
+    """Sign-magnitude trim lines, bit 0 first and the sign last."""
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"trim must be an integer, got {value!r}")
+    if not -TRIM_MAX <= value <= TRIM_MAX:
+        raise ValueError(f"trim {value} is outside +-{TRIM_MAX}")
+    magnitude = abs(int(value))
+    return [(magnitude >> i) & 1 for i in range(TRIM_BITS - 1)] + [int(value < 0)]
+
+
+def scan_controls(ctle_code, pi_code):
+    """Lane controls for a code pair picked by the bench's own scan, every trim at zero."""
+    lines = {}
+    for name, code in (("pi_d", pi_code), ("pi_e", pi_code + 16)):
+        sa, sb, count = pi_controls(code)
+        lines[name] = (sa, sb, (1 << count) - 1)
+    return dict(ctle_code=ctle_code, cal=False, trim={s: 0 for s in SLICERS}, **lines)
+
+
+def check_controls(controls):
+    """Reject a control set the lane can't apply, before any simulation starts."""
+    missing = {"ctle_code", "cal", "trim", "pi_d", "pi_e"} - set(controls)
+    if missing:
+        raise ValueError(f"lane controls lack {sorted(missing)}")
+    if not 0 <= int(controls["ctle_code"]) < CTLE_CODES:
+        raise ValueError(f"CTLE code {controls['ctle_code']} is outside 0..{CTLE_CODES - 1}")
+    if set(controls["trim"]) != set(SLICERS):
+        raise ValueError(f"trims must name exactly {SLICERS}, got {sorted(controls['trim'])}")
+    for slicer in SLICERS:
+        trim_lines(controls["trim"][slicer])
+    for key in ("pi_d", "pi_e"):
+        sa, sb, weights = controls[key]
+        if sa not in (0, 1) or sb not in (0, 1) or not 0 <= weights < 1 << 16:
+            raise ValueError(f"{key} lines {controls[key]} are not (sa, sb, w[15:0])")
 
 
 class Lane:
@@ -85,20 +125,21 @@ class Lane:
         lines.append("SOLVER_OPTIONS")
         return "\n".join(lines) + "\n"
 
-    def control_sources(self, ctle_code, pi_code):
+    def control_sources(self, controls):
+        check_controls(controls)
         lines = ["* logic-level controls"]
-        for i in range(15):
-            lines.append(f"ven{i} en{i} 0 {self.vdd if i < ctle_code else 0}")
-        lines.append("vcal cal 0 0")
-        for name, code in (("d", pi_code), ("e", pi_code + 16)):
-            sa, sb, w = pi_controls(code)
+        for i in range(CTLE_CODES - 1):
+            lines.append(f"ven{i} en{i} 0 {self.vdd if i < controls['ctle_code'] else 0}")
+        lines.append(f"vcal cal 0 {self.vdd if controls['cal'] else 0}")
+        for name in ("d", "e"):
+            sa, sb, weights = controls[f"pi_{name}"]
             lines.append(f"vsa{name} sa{name} 0 {sa * self.vdd}")
             lines.append(f"vsb{name} sb{name} 0 {sb * self.vdd}")
             for i in range(16):
-                lines.append(f"vw{name}{i} w{name}{i} 0 {self.vdd if i < w else 0}")
-        for slicer in ("d0", "d1", "e0", "e1"):
-            for i in range(6):
-                lines.append(f"vtr{slicer}_{i} tr{slicer}_{i} 0 0")
+                lines.append(f"vw{name}{i} w{name}{i} 0 {self.vdd if weights >> i & 1 else 0}")
+        for slicer in SLICERS:
+            for i, bit in enumerate(trim_lines(controls["trim"][slicer])):
+                lines.append(f"vtr{slicer}_{i} tr{slicer}_{i} 0 {bit * self.vdd}")
         return "\n".join(lines) + "\n"
 
     def bias_source(self):
@@ -149,7 +190,7 @@ class Lane:
     def lane_instance(self):
         ports = (["rxp", "rxn", "ckip", "ckin", "ckqp", "ckqn", "ibias"] + bus("en", 15) + ["cal", "sad", "sbd"]
                  + bus("wd", 16) + ["sae", "sbe"] + bus("we", 16)
-                 + [f"tr{s}_{i}" for s in ("d0", "d1", "e0", "e1") for i in range(6)]
+                 + [f"tr{s}_{i}" for s in SLICERS for i in range(TRIM_BITS)]
                  + ["rstn"] + bus("dout", 8) + bus("eout", 8) + ["clk250", "vinp", "vinn", "vcm", "vdd", "0"])
         loads = "".join(f"cload_{n} {n} 0 5f\n" for n in bus("dout", 8) + bus("eout", 8) + ["clk250"])
         return "xlane " + " ".join(ports) + " rx_lane\n" + loads
@@ -168,7 +209,7 @@ class Lane:
         deck += f"xch txp_l txn_l rxp rxn {self.channel}\n"
         deck += "xafe rxp rxn vinp vinn " + " ".join(bus("en", 15)) + " cal vcm ibias vdd 0 rx_afe\n"
         deck += "cvinp vinp 0 60f\ncvinn vinn 0 60f\n"
-        deck += self.control_sources(0, 0)
+        deck += self.control_sources(scan_controls(0, 0))
         deck += ".save v(vinp) v(vinn)\n.control\n"
         for code in range(16):
             if code > 0:
@@ -196,7 +237,7 @@ class Lane:
         stop = 12e-9
         deck = self.preamble(f"lane clock delay code {code}")
         deck += self.clock_sources(stop)
-        deck += self.control_sources(0, code)
+        deck += self.control_sources(scan_controls(0, code))
         ports = (["ckip", "ckin", "ckqp", "ckqn", "sad", "sbd"] + bus("wd", 16) + ["sae", "sbe"] + bus("we", 16)
                  + ["ckd", "ckdb", "cke", "ckeb", "vdd", "0"])
         deck += "xclk " + " ".join(ports) + " rx_clk\n"
@@ -214,13 +255,13 @@ class Lane:
         print(f"lane:   ckd lags the I clock by {delay * 1e12:.1f} ps at code {code}", flush=True)
         return delay
 
-    def lane_run(self, bits, ctle_code, pi_code, stop, name):
-        deck = self.preamble(f"lane PRBS7 {self.channel} ctle {ctle_code} pi {pi_code}")
+    def lane_run(self, bits, controls, stop, name):
+        deck = self.preamble(f"lane PRBS7 {self.channel} ctle {controls['ctle_code']}")
         deck += self.bias_source()
         deck += self.tx_sources(bits)
         deck += f"xch txp txn rxp rxn {self.channel}\n"
         deck += self.clock_sources(stop)
-        deck += self.control_sources(ctle_code, pi_code)
+        deck += self.control_sources(controls)
         deck += f"vrstn rstn 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 50e-12:.3e} {self.vdd})\n"
         deck += self.lane_instance()
         vectors = (["v(vinp,vinn)", "v(clk250)", "i(vdd)", "v(xlane.ckd)", "v(xlane.xclk.ck0)"]
@@ -230,7 +271,8 @@ class Lane:
         deck += ".save " + " ".join(saved) + "\n"
         deck += (f".tran 4p {stop:.4e} 0 50p\n.control\nrun\nlinearize\n"
                  f"wrdata {name}.txt {' '.join(vectors)}\nquit\n.endc\n.end\n")
-        print(f"lane: transient {stop * 1e9:.1f} ns, ctle code {ctle_code}, pi code {pi_code}", flush=True)
+        print(f"lane: transient {stop * 1e9:.1f} ns, ctle code {controls['ctle_code']}, "
+              f"data interpolator lines {controls['pi_d']}, trims {controls['trim']}", flush=True)
         run_deck(deck, self.workdir, name)
         names = ["vin", "clk250", "idd", "ckd", "ck0"] + bus("dout", 8) + bus("eout", 8)
         return spice.read_wrdata(self.workdir / f"{name}.txt", names)
@@ -365,10 +407,84 @@ def plot_eye(wave, eye, window, path, title):
     print(f"lane: eye plot written to {path}", flush=True)
 
 
+def scan_codes(lane):
+    """The bench's own code pick: an AC scan for the CTLE code and two clock-path runs for the interpolator."""
+    ctle_code, _, t_opt = lane.ctle_scan()
+    print(f"lane: the bench picked CTLE code {ctle_code} by its own AC scan", flush=True)
+    # bit k is sampled best at T_START + k UI + t_opt; ckd rises at I_CLOCK_RISE + delay(code)
+    delay = lane.clock_delay(0)
+    pi_code = int(round(((T_START + t_opt - I_CLOCK_RISE - delay) % UI) / PI_STEP)) % 64
+    delay = lane.clock_delay(pi_code)
+    residual = ((T_START + t_opt - I_CLOCK_RISE - delay) + UI / 2) % UI - UI / 2
+    pi_code = (pi_code + int(round(residual / PI_STEP))) % 64
+    print(f"lane: the bench picked interpolator code {pi_code} by its own clock-path runs", flush=True)
+    return scan_controls(ctle_code, pi_code), {"ctle_code": ctle_code, "pi_code": pi_code}
+
+
+def train_codes(lane, stage):
+    """Measure the blocks at this corner, build the model's tables and train the logic on them.
+
+    Returns the lane controls that the logic found (None when training failed), the figures to print
+    and the reasons training failed.
+    """
+    from logic import train as logic_train
+    from model import eye as model_eye
+    from model import jtol as model_jtol
+    from model import measure_blocks
+    from model import tables as model_tables
+
+    model_dir = lane.workdir / "model"
+    tables = measure_blocks.measure(lane.header, lane.netlist, model_dir, lane.vdd, lane.corner)
+    tables_path = model_tables.save(model_dir / "tables.npz", tables)
+    figures = {name: value for name, value in measure_blocks.summary(tables).items()
+               if name in ("model_best_code", "model_centre_code", "model_lsb_mv", "model_trim_range_mv",
+                           "model_ctle_noise_mv", "model_slicer_noise_mv", "model_kick_mv", "model_rj_ps")}
+
+    print(f"lane: training the logic on the model in Icarus at {TRAIN_PPM:g} ppm, seed {TRAIN_SEED}", flush=True)
+    result = logic_train.train(tables_path, seed=TRAIN_SEED, ppm=TRAIN_PPM,
+                               json_path=lane.workdir / "training.json", work=lane.workdir / "train")
+    for line in logic_train.report(result).splitlines():
+        print(f"lane:   {line.replace(' = ', ': ')}", flush=True)
+    problems = logic_train.problems(result)
+    controls = None
+    if problems:
+        print(f"lane: training did not end in RUN: {'; '.join(problems)}", flush=True)
+    else:
+        controls = dict(ctle_code=int(result["ctle_code"]), cal=False,
+                        trim={s: int(result["trim"][s]) for s in SLICERS},
+                        pi_d=(result["pi_d"]["sa"], result["pi_d"]["sb"], result["pi_d"]["w"]),
+                        pi_e=(result["pi_e"]["sa"], result["pi_e"]["sb"], result["pi_e"]["w"]))
+        check_controls(controls)
+        figures.update(ctle_code=controls["ctle_code"], pi_code=int(result["pi_d"]["code"]),
+                       margin_span_codes=int(result["margin_span"]), train_words=int(result["words"]))
+        eye = model_eye.model_eye(tables, controls["ctle_code"], int(result["pi_d"]["code"]),
+                                  lane.channel_info["flight_time_s"])
+        figures.update(model_eye_height_mv=eye["height"] * 1e3, model_eye_width_ui=eye["width_ui"])
+
+    if stage == "model":
+        # JTOL runs at the trained codes, or at the model's own eye centre when training failed
+        point = None
+        if controls:
+            point = (controls["ctle_code"], int(result["loop_code"]), [controls["trim"][s] for s in SLICERS])
+        else:
+            print("lane: JTOL at the model's own widest-eye code and eye centre", flush=True)
+        figures.update(model_jtol.report(tables, point=point, log=lambda text: print(f"lane:   {text}", flush=True)))
+    return controls, figures, problems
+
+
+# Train at the transistor lane's own frequency offset (none), so that the codes line up with its clocks
+TRAIN_SEED = 1
+TRAIN_PPM = 0.0
+
+
 def main():
     parser = argparse.ArgumentParser(description="PRBS7 through the channel and the transistor lane")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--channel", default="ch14")
+    parser.add_argument("--stage", choices=("model", "lane"), default="lane",
+                        help="model: measure, build the model and train the logic; lane: then run the transistor lane")
+    parser.add_argument("--codes", choices=("train", "scan"), default="train",
+                        help="train: codes the logic finds on the model; scan: the bench's own AC and clock scan")
     parser.add_argument("--stand-ins", default="", help="comma-separated leaves to replace by behavioural stand-ins")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--plot", default=None, help="write the eye at the slicer inputs to this PNG")
@@ -381,33 +497,37 @@ def main():
         stand_ins = LEAVES
     if (header or netlist) and stand_ins:
         sys.exit("lane: stand-ins are never used under signoff")
+    if stand_ins and args.codes == "train":
+        sys.exit("lane: the model measures transistor blocks, so stand-in runs take --codes scan")
+    if args.stage == "model" and args.codes == "scan":
+        sys.exit("lane: the model stage trains the logic, so it takes --codes train")
     workdir = args.dir or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / f"{args.channel}-{args.corner}"
     lane = Lane(args.corner, workdir, args.channel, header, netlist, stand_ins)
     if stand_ins:
         print(f"lane: behavioural stand-ins for {', '.join(stand_ins)}", flush=True)
 
-    flight = lane.channel_info["flight_time_s"]
-    ctle_code, pulse_height, t_opt = lane.ctle_scan()
-    print(f"lane: no training logic yet; the bench picked CTLE code {ctle_code} by its own AC scan", flush=True)
-    # bit k is sampled best at T_START + k UI + t_opt; ckd rises at I_CLOCK_RISE + delay(code)
-    delay = lane.clock_delay(0)
-    pi_code = int(round(((T_START + t_opt - I_CLOCK_RISE - delay) % UI) / PI_STEP)) % 64
-    delay = lane.clock_delay(pi_code)
-    residual = ((T_START + t_opt - I_CLOCK_RISE - delay) + UI / 2) % UI - UI / 2
-    pi_code = (pi_code + int(round(residual / PI_STEP))) % 64
-    print(f"lane: no training logic yet; the bench picked interpolator code {pi_code} by its own clock-path runs",
-          flush=True)
+    if args.codes == "train":
+        controls, figures, problems = train_codes(lane, args.stage)
+    else:
+        controls, figures = scan_codes(lane)
+    if args.stage == "model":
+        print_figures(figures)
+        return
+    if controls is None:
+        print_figures(figures)
+        sys.exit(f"lane: no codes to run the transistor lane on: {'; '.join(problems)}")
 
+    flight = lane.channel_info["flight_time_s"]
     stop = T_START + flight + (WARMUP_UI + PATTERN_BITS) * UI + lane.deser_latency + 4 * CLOCK_PERIOD
     n_bits = int(math.ceil(stop / UI)) + 2
     bits = prbs.prbs7(n_bits)
-    wave = lane.lane_run(bits, ctle_code, pi_code, stop, "lane")
+    wave = lane.lane_run(bits, controls, stop, "lane")
     result = lane.evaluate(wave, bits, flight)
     print(f"lane:   {result['errors']} errors in {result['checked']} bits, sampling phase "
           f"{result['phase_error'] * 1e12:.1f} ps from the eye centre", flush=True)
 
     eye = result["eye"]
-    figures = {
+    figures.update({
         "bit_errors": result["errors"],
         "bits_checked": result["checked"],
         "eye_height_mv": eye["height"] * 1e3,
@@ -415,16 +535,22 @@ def main():
         "energy_pj_per_bit": result["energy"],
         "slicer_mean_mv": abs(eye["mean"]) * 1e3,
         "clk_duty_pct": result["duty"] * 100,
-        "ctle_code": ctle_code,
-        "pi_code": pi_code,
         "pi_phase_error_ps": abs(result["phase_error"]) * 1e12,
-    }
+    })
+    if "model_eye_height_mv" in figures:
+        from model import eye as model_eye
+        figures["model_error_pct"] = model_eye.model_error_pct(figures["model_eye_height_mv"],
+                                                               figures["eye_height_mv"])
+    print_figures(figures)
+    if args.plot:
+        plot_eye(result["wave"], result["eye"], result["window"], args.plot,
+                 f"{args.channel}, {args.corner}, CTLE code {controls['ctle_code']}, schematic")
+
+
+def print_figures(figures):
     for name, value in figures.items():
         if not math.isnan(value):
             print(f"{name} = {value:.6g}")
-    if args.plot:
-        plot_eye(result["wave"], result["eye"], result["window"], args.plot,
-                 f"{args.channel}, {args.corner}, CTLE code {ctle_code}, schematic")
 
 
 if __name__ == "__main__":

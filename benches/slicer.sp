@@ -1,142 +1,210 @@
 * slicer input offset before and after trim
-* pick vcm for the corner from its supply
+* sit at the lane's vcm for the corner
 .param vcm={vdd < 1.17 ? 0.58 : (vdd > 1.23 ? 0.65 : 0.6)}
 
-* drive supply and clock
+* ramp window and trim code, set from the control block
+.param lo=-0.06 hi=0.06 ncyc=24
+.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
+
+* drive supply and clock, the clock through the interpolator's output resistance
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
+vclk clks 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
+rclk clks clk 200
 
-* set input and trim code from the control block
-vinp inp 0 {vcm}
-vinn inn 0 {vcm}
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 0
-vt4 trim4 0 0
-vt5 trim5 0 0
+* ramp the differential input by one step a clock, through the buffer's output resistance
+* Decision k samples lo + k (hi - lo) / (ncyc - 1) at the edge 2.525 ns + k ns, after two cycles at lo.
+vrp rp 0 pwl(0 {vcm+lo/2} 2.525n {vcm+lo/2} {2.525n+(ncyc-1)*1n} {vcm+hi/2})
+vrn rn 0 pwl(0 {vcm-lo/2} 2.525n {vcm-lo/2} {2.525n+(ncyc-1)*1n} {vcm-hi/2})
+rp rp inp 300
+rn rn inn 300
 
-xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd 0 slicer
+* set the trim code from the control block
+vt0 trim0 0 {b0*vdd}
+vt1 trim1 0 {b1*vdd}
+vt2 trim2 0 {b2*vdd}
+vt3 trim3 0 {b3*vdd}
+vt4 trim4 0 {b4*vdd}
+vt5 trim5 0 {b5*vdd}
+vt6 trim6 0 {b6*vdd}
+
+* load q and qb like the deser flop and its route
+xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd 0 slicer
 cq q 0 10f
 cqb qb 0 10f
 
 .control
-* read supply and common mode, then keep every vector in the const plot
+* read the supply, then keep every vector in the const plot
 op
 let tmp = v(vdd)
 set vsup = $&tmp
-let tmp = v(inp)
-set vc = $&tmp
 setplot const
 destroy all
 
-* tasks: 0 untrimmed trip, 1 to 6 code search at zero input, 7 and 8 trips of the two codes found
-let lo_code = -31
-let hi_code = 31
-let trips = vector(3)
-let task = 0
-while task < 9
-  if task = 0
-    let code = 0
-  end
-  if task > 0
-    let code = floor((lo_code + hi_code) / 2)
-  end
-  if task = 7
-    let code = lo_code
-  end
-  if task = 8
-    let code = hi_code
-  end
-
+* find the untrimmed trip point on a coarse and then a fine ramp
+let code = 0
+let lo = -0.06
+let hi = 0.06
+let ncyc = 24
+let found = 1
+let pass = 0
+while pass < 2
   * apply magnitude and sign bits
-  let b = abs(code)
+  let mag = abs(code)
   let bit = 0
-  while bit < 5
-    let level = $vsup * (b % 2)
-    alter vt$&bit dc = $&level
-    let b = floor(b / 2)
+  while bit < 6
+    let level = mag % 2
+    alterparam b$&bit = $&level
+    let mag = floor(mag / 2)
     let bit = bit + 1
   end
-  let level = $vsup * floor((abs(code) - code) / (2 * abs(code) + 1) + 0.5)
-  alter vt5 dc = $&level
+  let level = code lt 0
+  alterparam b6 = $&level
+  alterparam lo = $&lo
+  alterparam hi = $&hi
+  alterparam ncyc = $&ncyc
+  reset
+  let tstop = (ncyc + 2) * 1n + 0.5n
+  tran 20p $&tstop 0 40p
 
-  * move the code bracket on four decisions at zero input, after three cycles for vref to settle
-  if task > 0
-    if task < 7
-      alter vinp dc = $vc
-      alter vinn dc = $vc
-      tran 5p 8n 0 5p
-      let ones = 0
-      let cycle = 4
-      while cycle < 8
-        let tq = cycle * 1n + 0.95n
-        meas tran qs find v(q) at=$&tq
-        let ones = ones + (qs gt ($vsup / 2))
-        let cycle = cycle + 1
+  * count zeros on the rising ramp, sampled just before each next edge
+  let zeros = 0
+  let k = 0
+  while k < ncyc
+    let tq = 2.525n + k * 1n + 0.9n
+    meas tran qs find v(q) at=$&tq
+    let zeros = zeros + (qs lt ($vsup / 2))
+    let k = k + 1
+  end
+  set count = $&zeros
+  setplot const
+  destroy all
+  let zeros = $count
+
+  * take the trip point half a step below the first one
+  let trip = lo + (zeros - 0.5) * (hi - lo) / (ncyc - 1)
+  let inside = zeros gt 0 and zeros lt ncyc
+  let tmp = 1000 * trip
+  if inside = 1
+    echo "code $&code trip_mv $&tmp ($count zeros of $&ncyc)"
+  else
+    echo "code $&code: no trip point between $&lo and $&hi V ($count zeros of $&ncyc)"
+  end
+  let found = found * inside
+  let lo = trip - 0.003
+  let hi = trip + 0.003
+  let ncyc = 13
+  let pass = pass + 1
+end
+let untrimmed = trip
+
+* search the code on a ramp of +-8 mV, up to four codes
+* The first code assumes an LSB of 2 mV. A result inside the window gives the next code from the slope measured
+* on this sample, a miss halves the bracket of codes known to lie below and above the trip point.
+let lsb_guess = 0.002
+let best_code = 0
+let best_trip = untrimmed
+let below = -64
+let above = 64
+if untrimmed lt 0
+  let below = 0
+else
+  let above = 0
+end
+let code = -1 * floor(untrimmed / lsb_guess + 0.5)
+let trial = 0
+while trial < 4
+  * keep the code strictly inside the bracket and the trim range, stop when nothing is left to try
+  if code ge above
+    let code = above - 1
+  end
+  if code le below
+    let code = below + 1
+  end
+  let code = code - (code - 63) * (code gt 63) - (code + 63) * (code lt -63)
+  let trial = trial + 4 * (code le below or code ge above or abs(best_trip) lt 0.001 or found = 0)
+  if trial < 4
+    let lo = -0.008
+    let hi = 0.008
+    let ncyc = 17
+    * apply magnitude and sign bits
+    let mag = abs(code)
+    let bit = 0
+    while bit < 6
+      let level = mag % 2
+      alterparam b$&bit = $&level
+      let mag = floor(mag / 2)
+      let bit = bit + 1
+    end
+    let level = code lt 0
+    alterparam b6 = $&level
+    alterparam lo = $&lo
+    alterparam hi = $&hi
+    alterparam ncyc = $&ncyc
+    reset
+    let tstop = (ncyc + 2) * 1n + 0.5n
+    tran 20p $&tstop 0 40p
+
+    * count zeros on the rising ramp, sampled just before each next edge
+    let zeros = 0
+    let k = 0
+    while k < ncyc
+      let tq = 2.525n + k * 1n + 0.9n
+      meas tran qs find v(q) at=$&tq
+      let zeros = zeros + (qs lt ($vsup / 2))
+      let k = k + 1
+    end
+    set count = $&zeros
+    setplot const
+    destroy all
+    let zeros = $count
+
+    * take the trip point half a step below the first one
+    let trip = lo + (zeros - 0.5) * (hi - lo) / (ncyc - 1)
+    let inside = zeros gt 0 and zeros lt ncyc
+    let tmp = 1000 * trip
+    if inside = 1
+      echo "code $&code trip_mv $&tmp ($count zeros of $&ncyc)"
+    else
+      echo "code $&code: no trip point between $&lo and $&hi V ($count zeros of $&ncyc)"
+    end
+
+    * narrow the bracket and pick the next code
+    if inside = 1
+      if abs(trip) lt abs(best_trip)
+        let best_code = code
+        let best_trip = trip
       end
-      set count = $&ones
-      setplot const
-      destroy all
-      if $count > 1
-        let lo_code = code
+      if trip lt 0
+        let below = code
       else
-        let hi_code = code
+        let above = code
       end
+      let slope = (trip - untrimmed) / code
+      if slope lt 0.0003
+        let slope = lsb_guess
+      end
+      let code = code - floor(trip / slope + 0.5)
+    else
+      if zeros = 0
+        let below = code
+      else
+        let above = code
+      end
+      let code = floor((below + above) / 2 + 0.5)
     end
   end
-
-  * bisect the trip point to 0.1 mV, two ones in four count as above
-  if task = 0 or task > 6
-    let lo = -0.1
-    let hi = 0.1
-    let step = 0
-    while step < 11
-      let mid = (lo + hi) / 2
-      let vp = $vc + mid / 2
-      let vn = $vc - mid / 2
-      alter vinp dc = $&vp
-      alter vinn dc = $&vn
-      tran 5p 8n 0 5p
-      let ones = 0
-      let cycle = 4
-      while cycle < 8
-        let tq = cycle * 1n + 0.95n
-        meas tran qs find v(q) at=$&tq
-        let ones = ones + (qs gt ($vsup / 2))
-        let cycle = cycle + 1
-      end
-      set count = $&ones
-      setplot const
-      destroy all
-      if $count > 1
-        let hi = mid
-      else
-        let lo = mid
-      end
-      let step = step + 1
-    end
-    let slot = task - 6
-    if task = 0
-      let slot = 0
-    end
-    let trips[slot] = 1000 * (lo + hi) / 2
-    let tmp = trips[slot]
-    echo "code $&code trip_mv $&tmp"
-  end
-  let task = task + 1
+  let trial = trial + 1
 end
 
-* keep the code with the smaller offset
-let offset_untrimmed_mv = trips[0]
-let offset_trimmed_mv = abs(trips[1])
-let best_code = lo_code
-if abs(trips[2]) < abs(trips[1])
-  let offset_trimmed_mv = abs(trips[2])
-  let best_code = hi_code
+* print the figures only when the untrimmed trip point was found
+if found = 1
+  let offset_untrimmed_mv = 1000 * untrimmed
+  let offset_trimmed_mv = 1000 * abs(best_trip)
+  echo "trim_code = $&best_code"
+  echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
+  echo "offset_trimmed_mv = $&offset_trimmed_mv"
+else
+  echo "slicer offset bench: no untrimmed trip point between -60 and 60 mV, no figures printed"
 end
-echo "trim_code = $&best_code"
-echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
-echo "offset_trimmed_mv = $&offset_trimmed_mv"
 .endc
 .end

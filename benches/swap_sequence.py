@@ -17,7 +17,8 @@ def run_step(step, corner, jobs_dir):
     swapped = ORDER[:step]
     stand_ins = ORDER[step:]
     workdir = jobs_dir / f"step{step:02d}"
-    command = [sys.executable, str(ROOT / "benches" / "lane.py"), "--corner", corner, "--dir", str(workdir)]
+    command = [sys.executable, str(ROOT / "benches" / "lane.py"), "--codes", "scan", "--corner", corner,
+               "--dir", str(workdir)]
     if stand_ins:
         command += ["--stand-ins", ",".join(stand_ins)]
     start = time.time()

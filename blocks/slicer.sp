@@ -1,5 +1,27 @@
-* slicer double-tail latch
-.subckt slicer inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
+* slicer double-tail latch with SR output
+
+.subckt slicer_trim dip din tail vref bit sgn sgnb vdd vss w=0.15u ng=1
+
+* decode, enn for positive codes and enp for negative
+xmibn bitb bit vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmibp bitb bit vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmena enn bitb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmenb enn sgn vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmenc enm bitb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmend enn sgn enm vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmepa enp bitb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmepb enp sgnb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmepc epm bitb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmepd enp sgnb epm vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* add unit current to one side, switch on the drain side so an off unit adds no load
+xmsp dip enp tp vss sg13_lv_nmos w={w} l=0.13u ng={ng} ad={ng > 1 ? 0.19u*w : 0.34u*w} as={ng > 1 ? ((ng/2-1)*0.38u+0.68u)*w/ng : 0.34u*w} pd={ng > 1 ? ng*(0.38u+w/ng) : 2*(w+0.34u)} ps={ng > 1 ? (ng-2)*(0.38u+w/ng)+4*(0.34u+w/ng) : 2*(w+0.34u)}
+xmtp tp vref tail vss sg13_lv_nmos w={w} l=0.13u ng={ng} ad={ng > 1 ? 0.19u*w : 0.34u*w} as={ng > 1 ? ((ng/2-1)*0.38u+0.68u)*w/ng : 0.34u*w} pd={ng > 1 ? ng*(0.38u+w/ng) : 2*(w+0.34u)} ps={ng > 1 ? (ng-2)*(0.38u+w/ng)+4*(0.34u+w/ng) : 2*(w+0.34u)}
+xmsn din enn tn vss sg13_lv_nmos w={w} l=0.13u ng={ng} ad={ng > 1 ? 0.19u*w : 0.34u*w} as={ng > 1 ? ((ng/2-1)*0.38u+0.68u)*w/ng : 0.34u*w} pd={ng > 1 ? ng*(0.38u+w/ng) : 2*(w+0.34u)} ps={ng > 1 ? (ng-2)*(0.38u+w/ng)+4*(0.34u+w/ng) : 2*(w+0.34u)}
+xmtn tn vref tail vss sg13_lv_nmos w={w} l=0.13u ng={ng} ad={ng > 1 ? 0.19u*w : 0.34u*w} as={ng > 1 ? ((ng/2-1)*0.38u+0.68u)*w/ng : 0.34u*w} pd={ng > 1 ? ng*(0.38u+w/ng) : 2*(w+0.34u)} ps={ng > 1 ? (ng-2)*(0.38u+w/ng)+4*(0.34u+w/ng) : 2*(w+0.34u)}
+.ends slicer_trim
+
+.subckt slicer inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd vss
 
 * integrate on dip and din while clk is high
 xmtail tail clk vss vss sg13_lv_nmos w=5.49u l=0.13u ad=1.8666p as=1.8666p pd=11.66u ps=11.66u $ 5.49u: tail node under 60 mV in evaluation
@@ -49,87 +71,23 @@ xmbn1 qb rstb qbm vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u p
 xmbn2 qbm q vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: keeper
 xmbd qb op vss vss sg13_lv_nmos w=0.58u l=0.13u ad=0.1972p as=0.1972p pd=1.84u ps=1.84u $ 0.58u: matches xmqd
 
-* decode trim, enn for positive codes and enp for negative
-* A positive code adds current on din, so the trip point moves to inp above inn by about the code times 2 mV at slow.
-xmsgi_n trim5b trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmsgi_p trim5b trim5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static
-xmib0n trimb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmib0p trimb0 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static
-xmen0a enn0 trimb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmen0b enn0 trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmen0c en0m trimb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmen0d enn0 trim5 en0m vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmep0a enp0 trimb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmep0b enp0 trim5b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmep0c ep0m trimb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmep0d enp0 trim5b ep0m vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmib1n trimb1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmib1p trimb1 trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static
-xmen1a enn1 trimb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmen1b enn1 trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmen1c en1m trimb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmen1d enn1 trim5 en1m vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmep1a enp1 trimb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmep1b enp1 trim5b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmep1c ep1m trimb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmep1d enp1 trim5b ep1m vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmib2n trimb2 trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmib2p trimb2 trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static
-xmen2a enn2 trimb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmen2b enn2 trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmen2c en2m trimb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmen2d enn2 trim5 en2m vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmep2a enp2 trimb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmep2b enp2 trim5b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmep2c ep2m trimb2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmep2d enp2 trim5b ep2m vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmib3n trimb3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmib3p trimb3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static
-xmen3a enn3 trimb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmen3b enn3 trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmen3c en3m trimb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmen3d enn3 trim5 en3m vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmep3a enp3 trimb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmep3b enp3 trim5b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmep3c ep3m trimb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmep3d enp3 trim5b ep3m vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmib4n trimb4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmib4p trimb4 trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static
-xmen4a enn4 trimb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmen4b enn4 trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmen4c en4m trimb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmen4d enn4 trim5 en4m vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmep4a enp4 trimb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmep4b enp4 trim5b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
-xmep4c ep4m trimb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-xmep4d enp4 trim5b ep4m vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static, two in series
-
 * bias the trim units
 * vref is an inverter at its own trip point, 20 to 40 mV above vcm, so the unit current follows the input pair
 * over the corners. Keep the decoupling small: a larger one takes many cycles to settle after a code change.
 xmrefn vref vref vss vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.15u: minimum width, a few uA
-xmrefp vref vref vdd vdd sg13_lv_pmos w=0.82u l=0.13u ad=0.2788p as=0.2788p pd=2.32u ps=2.32u $ 0.82u: sets vref and with it the 2 mV LSB at slow
+xmrefp vref vref vdd vdd sg13_lv_pmos w=0.74u l=0.13u ad=0.2516p as=0.2516p pd=2.16u ps=2.16u $ 0.74u: sets vref and with it an LSB of 1.6 to 1.9 mV over tt, slow and fast
 xmrefc vss vref vss vss sg13_lv_nmos w=1.5u l=1.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 1.5u/1.5u: about 20 fF against the units' gate kick
 
-* add trim current to one side, binary fingers of one unit
-xmsp0 dip enp0 tp0 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1 unit: switch, on the drain side so an off unit adds no input load
-xmtp0 tp0 vref tail vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1 unit: about 4 uA each at slow
-xmsp1 dip enp1 tp1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u $ 2 units: switch, on the drain side so an off unit adds no input load
-xmtp1 tp1 vref tail vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u $ 2 units: about 4 uA each at slow
-xmsp2 dip enp2 tp2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.114p as=0.159p pd=2.12u ps=3.02u $ 4 units: switch, on the drain side so an off unit adds no input load
-xmtp2 tp2 vref tail vss sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.114p as=0.159p pd=2.12u ps=3.02u $ 4 units: about 4 uA each at slow
-xmsp3 dip enp3 tp3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 ad=0.228p as=0.273p pd=4.24u ps=5.14u $ 8 units: switch, on the drain side so an off unit adds no input load
-xmtp3 tp3 vref tail vss sg13_lv_nmos w=1.2u l=0.13u ng=8 ad=0.228p as=0.273p pd=4.24u ps=5.14u $ 8 units: about 4 uA each at slow
-xmsp4 dip enp4 tp4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 16 units: switch, on the drain side so an off unit adds no input load
-xmtp4 tp4 vref tail vss sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 16 units: about 4 uA each at slow
-xmsn0 din enn0 tn0 vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1 unit: switch, on the drain side so an off unit adds no input load
-xmtn0 tn0 vref tail vss sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1 unit: about 4 uA each at slow
-xmsn1 din enn1 tn1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u $ 2 units: switch, on the drain side so an off unit adds no input load
-xmtn1 tn1 vref tail vss sg13_lv_nmos w=0.3u l=0.13u ng=2 ad=0.057p as=0.102p pd=1.06u ps=1.96u $ 2 units: about 4 uA each at slow
-xmsn2 din enn2 tn2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.114p as=0.159p pd=2.12u ps=3.02u $ 4 units: switch, on the drain side so an off unit adds no input load
-xmtn2 tn2 vref tail vss sg13_lv_nmos w=0.6u l=0.13u ng=4 ad=0.114p as=0.159p pd=2.12u ps=3.02u $ 4 units: about 4 uA each at slow
-xmsn3 din enn3 tn3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 ad=0.228p as=0.273p pd=4.24u ps=5.14u $ 8 units: switch, on the drain side so an off unit adds no input load
-xmtn3 tn3 vref tail vss sg13_lv_nmos w=1.2u l=0.13u ng=8 ad=0.228p as=0.273p pd=4.24u ps=5.14u $ 8 units: about 4 uA each at slow
-xmsn4 din enn4 tn4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 16 units: switch, on the drain side so an off unit adds no input load
-xmtn4 tn4 vref tail vss sg13_lv_nmos w=2.4u l=0.13u ng=16 ad=0.456p as=0.501p pd=8.48u ps=9.38u $ 16 units: about 4 uA each at slow
+* invert the sign
+xmsgn sgnb trim6 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 0.3u: static
+xmsgp sgnb trim6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ 0.6u: static
+
+* trim bits, binary fingers of one unit of about 4 uA at slow
+* A positive code adds current on din, so the trip point moves to inp above inn.
+xtrim0 dip din tail vref trim0 trim6 sgnb vdd vss slicer_trim w=0.15u ng=1 $ 1 unit
+xtrim1 dip din tail vref trim1 trim6 sgnb vdd vss slicer_trim w=0.3u ng=2 $ 2 units
+xtrim2 dip din tail vref trim2 trim6 sgnb vdd vss slicer_trim w=0.6u ng=4 $ 4 units
+xtrim3 dip din tail vref trim3 trim6 sgnb vdd vss slicer_trim w=1.2u ng=8 $ 8 units
+xtrim4 dip din tail vref trim4 trim6 sgnb vdd vss slicer_trim w=2.4u ng=16 $ 16 units
+xtrim5 dip din tail vref trim5 trim6 sgnb vdd vss slicer_trim w=4.8u ng=32 $ 32 units
 .ends slicer

@@ -143,3 +143,53 @@ def test_run_deck_does_not_retry_other_errors(monkeypatch, tmp_path):
     with pytest.raises(RuntimeError):
         lane.run_deck("t\nSOLVER_OPTIONS\n.end\n", tmp_path, "scan")
     assert len(calls) == 1
+
+
+def test_trim_lines_sign_magnitude():
+    assert lane.trim_lines(0) == [0, 0, 0, 0, 0, 0, 0]
+    assert lane.trim_lines(5) == [1, 0, 1, 0, 0, 0, 0]
+    assert lane.trim_lines(-5) == [1, 0, 1, 0, 0, 0, 1]
+    assert lane.trim_lines(63) == [1, 1, 1, 1, 1, 1, 0]
+    assert lane.trim_lines(-63) == [1, 1, 1, 1, 1, 1, 1]
+
+
+@pytest.mark.parametrize("value", [64, -64, 1.5, True, "3"])
+def test_trim_lines_reject_out_of_range(value):
+    with pytest.raises(ValueError):
+        lane.trim_lines(value)
+
+
+def test_scan_controls_edge_leads_data_by_sixteen_codes():
+    controls = lane.scan_controls(3, 10)
+    assert controls["pi_d"] == (0, 0, (1 << 10) - 1)
+    assert controls["pi_e"] == (1, 0, (1 << 6) - 1)
+    assert controls["trim"] == {"d0": 0, "d1": 0, "e0": 0, "e1": 0}
+    lane.check_controls(controls)
+
+
+def test_control_sources_drive_every_line():
+    bench = lane.Lane.__new__(lane.Lane)
+    bench.vdd = 1.2
+    controls = lane.scan_controls(2, 0)
+    controls["trim"]["e1"] = -3
+    text = bench.control_sources(controls)
+    assert "ven1 en1 0 1.2" in text and "ven2 en2 0 0" in text
+    assert "vtre1_0 tre1_0 0 1.2" in text and "vtre1_6 tre1_6 0 1.2" in text and "vtre1_2 tre1_2 0 0" in text
+    assert "vwe15 we15 0 1.2" in text and "vwd0 wd0 0 0" in text
+
+
+@pytest.mark.parametrize("change", [
+    {"ctle_code": 16}, {"pi_d": (2, 0, 0)}, {"pi_e": (0, 0, 1 << 16)}, {"trim": {"d0": 0}},
+])
+def test_check_controls_rejects_bad_sets(change):
+    controls = lane.scan_controls(0, 0)
+    controls.update(change)
+    with pytest.raises(ValueError):
+        lane.check_controls(controls)
+
+
+def test_check_controls_rejects_missing_key():
+    controls = lane.scan_controls(0, 0)
+    del controls["cal"]
+    with pytest.raises(ValueError):
+        lane.check_controls(controls)

@@ -126,7 +126,7 @@ DIGITAL_MODELS = """.model si_adc adc_bridge(in_low=0.5 in_high=0.7)
 """
 
 blocks["slicer"] = f"""* slicer stand-in
-.subckt slicer inp inn clk {bits("trim", 6)} q qb vdd vss
+.subckt slicer inp inn clk {bits("trim", 7)} q qb vdd vss
 bcmp cmp vss v=(v(inp,inn)>0) ? 1.2 : 0
 bclk clkn vss v=(v(clk)>0.5*v(vdd)) ? 1.2 : 0
 aadc [cmp clkn] [dcmp dclk] si_adc

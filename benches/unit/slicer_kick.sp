@@ -26,10 +26,11 @@ vt2 trim2 0 0
 vt3 trim3 0 0
 vt4 trim4 0 0
 vt5 trim5 0 0
+vt6 trim6 0 0
 
 * place the slicer under test and its neighbour on the shared nodes
-xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd 0 slicer
-xnbr inp inn clkb trim0 trim1 trim2 trim3 trim4 trim5 qn qnb vdd 0 slicer
+xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd 0 slicer
+xnbr inp inn clkb trim0 trim1 trim2 trim3 trim4 trim5 trim6 qn qnb vdd 0 slicer
 * load every output like the deser flop and its route
 cq q 0 10f
 cqb qb 0 10f

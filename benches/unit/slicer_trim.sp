@@ -4,132 +4,177 @@
 * pick vcm for the corner from its supply
 .param vcm={vdd < 1.17 ? 0.58 : (vdd > 1.23 ? 0.65 : 0.6)}
 
-* drive supply and clock
+* ramp window and trim code, set from the control block
+.param lo=-0.2 hi=0 ncyc=41
+.param b0=1 b1=1 b2=1 b3=1 b4=1 b5=1 b6=1
+
+* drive supply and clock, the clock through the interpolator's output resistance
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
+vclk clks 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
+rclk clks clk 200
 
-* set input and trim code from the control block
-vinp inp 0 {vcm}
-vinn inn 0 {vcm}
-vt0 trim0 0 0
-vt1 trim1 0 0
-vt2 trim2 0 0
-vt3 trim3 0 0
-vt4 trim4 0 0
-vt5 trim5 0 0
+* ramp the differential input by one step a clock, through the buffer's output resistance
+* Decision k samples lo + k (hi - lo) / (ncyc - 1) at the edge 2.525 ns + k ns, after two cycles at lo.
+vrp rp 0 pwl(0 {vcm+lo/2} 2.525n {vcm+lo/2} {2.525n+(ncyc-1)*1n} {vcm+hi/2})
+vrn rn 0 pwl(0 {vcm-lo/2} 2.525n {vcm-lo/2} {2.525n+(ncyc-1)*1n} {vcm-hi/2})
+rp rp inp 300
+rn rn inn 300
 
-xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd 0 slicer
+* set the trim code from the control block
+vt0 trim0 0 {b0*vdd}
+vt1 trim1 0 {b1*vdd}
+vt2 trim2 0 {b2*vdd}
+vt3 trim3 0 {b3*vdd}
+vt4 trim4 0 {b4*vdd}
+vt5 trim5 0 {b5*vdd}
+vt6 trim6 0 {b6*vdd}
+
+* load q and qb like the deser flop and its route
+xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd 0 slicer
 cq q 0 10f
 cqb qb 0 10f
 
 .control
-* read supply and common mode, then keep every vector in the const plot
+* read the supply, then keep every vector in the const plot
 op
 let tmp = v(vdd)
 set vsup = $&tmp
-let tmp = v(inp)
-set vc = $&tmp
 setplot const
 destroy all
 
-let codes = vector(63) - 31
-let trip = vector(63)
+* step through -63 .. -0, +0 .. +63 in signed order, 128 codes
+* A coarse ramp from -250 mV finds -63 first. Every code is then ramped over +-3 mV in 0.5 mV steps about
+* its predicted trip point, again over +-15 mV in 1 mV steps if that misses, and over +-100 mV last.
+let trip = vector(128)
+let signed = vector(128)
+let misses = 0
 let k = 0
-while k < 63
-  let code = codes[k]
-  let b = abs(code)
+let tries = 0
+let coarse = 1
+let centre = -0.125
+while k < 128
+  let neg = k lt 64
+  let mag = 63 - k
+  if k gt 63
+    let mag = k - 64
+  end
+  let signed[k] = mag * (1 - 2 * neg)
+
+  * predict the trip point from the last two codes, -0 and +0 alike
+  if tries = 0 and k gt 0
+    let centre = trip[k - 1] + 0.0017
+    if k gt 1
+      let centre = 2 * trip[k - 1] - trip[k - 2]
+    end
+    if k = 64
+      let centre = trip[63]
+    end
+    if k = 65
+      let centre = trip[64] + trip[63] - trip[62]
+    end
+  end
+
+  * pick the window
+  let lo = centre - 0.003
+  let hi = centre + 0.003
+  let ncyc = 13
+  if tries = 1
+    let lo = centre - 0.015
+    let hi = centre + 0.015
+    let ncyc = 31
+  end
+  if tries = 2
+    let lo = centre - 0.1
+    let hi = centre + 0.1
+    let ncyc = 41
+  end
+  if coarse = 1
+    let lo = -0.25
+    let hi = 0
+    let ncyc = 51
+  end
 
   * apply magnitude and sign bits
+  let rest = mag
   let bit = 0
-  while bit < 5
-    let level = $vsup * (b % 2)
-    alter vt$&bit dc = $&level
-    let b = floor(b / 2)
+  while bit < 6
+    let level = rest % 2
+    alterparam b$&bit = $&level
+    let rest = floor(rest / 2)
     let bit = bit + 1
   end
-  if code < 0
-    alter vt5 dc = $vsup
-  else
-    alter vt5 dc = 0
-  end
+  alterparam b6 = $&neg
+  alterparam lo = $&lo
+  alterparam hi = $&hi
+  alterparam ncyc = $&ncyc
+  reset
+  let tstop = (ncyc + 2) * 1n + 0.5n
+  tran 20p $&tstop 0 40p
 
-  * bisect on the last three of seven decisions
-  * Count two ones in three as above. Near its trip point the slicer alternates because of about 0.4 mV of
-  * memory, and the first four cycles are left out while vref settles to the new code. After the first code
-  * the bracket starts 10 mV wide above the last trip, and a result on its edge is bisected again from 200 mV.
-  let wide = 1
-  if k > 0
-    let wide = 0
+  * count zeros on the rising ramp, sampled just before each next edge
+  let zeros = 0
+  let cycle = 0
+  while cycle < ncyc
+    let tq = 2.525n + cycle * 1n + 0.9n
+    meas tran qs find v(q) at=$&tq
+    let zeros = zeros + (qs lt ($vsup / 2))
+    let cycle = cycle + 1
   end
-  let pass = 0
-  while pass < 2
-    if wide = 1
-      let lo = -0.1
-      let hi = 0.1
-      let nstep = 11
-    else
-      let lo = trip[k - 1] / 1000 - 0.001
-      let hi = trip[k - 1] / 1000 + 0.009
-      let nstep = 7
-    end
-    let step = 0
-    while step < nstep
-      let mid = (lo + hi) / 2
-      let vp = $vc + mid / 2
-      let vn = $vc - mid / 2
-      alter vinp dc = $&vp
-      alter vinn dc = $&vn
-      tran 10p 7n 0 10p
-      let ones = 0
-      let cycle = 4
-      while cycle < 7
-        let tq = cycle * 1n + 0.95n
-        meas tran qs find v(q) at=$&tq
-        let ones = ones + (qs gt ($vsup / 2))
-        let cycle = cycle + 1
-      end
-      set count = $&ones
-      setplot const
-      destroy all
-      if $count > 1
-        let hi = mid
-      else
-        let lo = mid
-      end
-      let step = step + 1
-    end
-    let pass = pass + 1
-    if wide = 0
-      let edge_lo = trip[k - 1] / 1000 - 0.00095
-      let edge_hi = trip[k - 1] / 1000 + 0.00895
-      if lo < edge_lo or hi > edge_hi
-        let wide = 1
-      else
-        let pass = 2
-      end
-    else
-      let pass = 2
+  set count = $&zeros
+  setplot const
+  destroy all
+  let zeros = $count
+
+  * take the trip point half a step below the first one, or widen the window and try again
+  let inside = zeros gt 0 and zeros lt ncyc
+  if coarse = 1
+    let centre = lo + (zeros - 0.5) * (hi - lo) / (ncyc - 1)
+    let inside = 0
+    let tries = -1
+    let coarse = 0
+  end
+  if inside = 1
+    let trip[k] = lo + (zeros - 0.5) * (hi - lo) / (ncyc - 1)
+    let code = signed[k]
+    let tmp = 1000 * trip[k]
+    echo "code $&code sign $&neg trip_mv $&tmp"
+    let k = k + 1
+    let tries = 0
+  else
+    let tries = tries + 1
+    if tries gt 2
+      let code = signed[k]
+      echo "code $&code sign $&neg: no trip point found"
+      let misses = misses + 1
+      let trip[k] = centre
+      let k = k + 1
+      let tries = 0
     end
   end
-  let trip[k] = 1000 * (lo + hi) / 2
-  let tmp = trip[k]
-  echo "code $&code trip_mv $&tmp"
-  let k = k + 1
 end
 
 * summarise range, average LSB and steps
-let steps = trip[1, 62] - trip[0, 61]
-let lsb_mv = (trip[62] - trip[0]) / 62
-let range_pos_mv = trip[62] - trip[31]
-let range_neg_mv = trip[31] - trip[0]
+* -0 and +0 are the same trim, so their step is printed alone and left out of the step limits.
+let trip_mv = 1000 * trip
+let steps = trip_mv[1, 127] - trip_mv[0, 126]
+let zero_step_mv = steps[63]
+let steps[63] = steps[62]
+let lsb_mv = (trip_mv[127] - trip_mv[0]) / 126
+let range_pos_mv = trip_mv[127] - trip_mv[64]
+let range_neg_mv = trip_mv[63] - trip_mv[0]
 let step_max_mv = vecmax(steps)
 let step_min_mv = vecmin(steps)
 let monotonic = step_min_mv ge 0
-echo "lsb_mv = $&lsb_mv"
-echo "range_pos_mv = $&range_pos_mv"
-echo "range_neg_mv = $&range_neg_mv"
-echo "step_max_mv = $&step_max_mv"
-echo "step_min_mv = $&step_min_mv"
-echo "monotonic = $&monotonic"
+if misses = 0
+  echo "lsb_mv = $&lsb_mv"
+  echo "range_pos_mv = $&range_pos_mv"
+  echo "range_neg_mv = $&range_neg_mv"
+  echo "step_max_mv = $&step_max_mv"
+  echo "step_min_mv = $&step_min_mv"
+  echo "zero_step_mv = $&zero_step_mv"
+  echo "monotonic = $&monotonic"
+else
+  echo "slicer trim: $&misses codes without a trip point, no figures printed"
+end
 .endc
 .end

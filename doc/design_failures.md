@@ -148,3 +148,11 @@ setting, and the log says so.
 **Synthetic best code off by one.** The tallest synthetic eye was at best_code + 1 because the smooth base pulse has a first post-cursor of its own. Fix: cancel that post-cursor at best_code.
 
 **Loop dither over the booking.** With Kp = 2^-1 the bit-exact loop dithered 6.1 to 7.8 codes peak to peak at 200 ppm on the schematic tables, against the +-2.5 codes that the timing budget books. Fix: Kp = 2^-2 at reset, 3.5 to 3.7 codes at slow, with JTOL still 0.52 to 0.59 UIpp (300,000-bit points, slow tables, Ki 2^-8 to 2^-11).
+
+## Interpolator and clock jitter
+
+**Noise read as a power.** `benches/unit/clk_rx_noise.sp` took the square root of ngspice's `onoise_total`, which is already an rms voltage, so clk_rx's first-stage jitter read 3.7 ps. Fix: take it as it is (0.13 ps at tt); the seeded-noise transient gives 0.16 ps at ck0 and 0.21 ps at ckd at tt.
+
+**Phase measured inside the interpolator's latency.** `benches/unit/pi_phase.sp` took the first ckd edge 1 ns after each control change, inside the interpolator's 0.82 ns latency plus clk_rx's 0.25 ns, so neighbouring codes mixed and ckdb seemed to spread by 28 ps. Fix: `catrx/pi_sweep.py` takes the last edge of a 2 to 3 ns dwell; the spread is 15.2 ps at tt and 9.3 ps at slow.
+
+**Noise source breakpoints.** A `trrandom` hold of 5 ps put a breakpoint every 5 ps, and the noise transient ran at 13 s a nanosecond. Fix: a 20 ps hold (2.4 dB down at 20 GHz), 4 s a nanosecond.
