@@ -13,30 +13,17 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from catrx import measure, prbs, spice  # noqa: E402
 
-UI = 500e-12
+from catrx.bench import (CLOCK_EDGE_2080, CLOCK_EMF, CLOCK_PERIOD, COMMON_MODE, I_CLOCK_RISE,  # noqa: E402
+                         LEAVES, LEVELS, SLICERS, T_START, TX_EDGE, TX_EMF, UI, quadrature_clocks)
+
 BIT_RATE = 1 / UI
-CLOCK_PERIOD = 2 * UI
 PI_STEP = CLOCK_PERIOD / 64
 WARMUP_UI = 64
 PATTERN_BITS = 127
-LEAVES = ["rx_pad", "rx_term", "ctle_hf", "ctle_mf", "ctle_buf", "bias_gen",
-          "clk_rx", "pi", "slicer", "deser"]
-LEVELS = ["ctle", "rx_afe", "rx_clk", "rx_lane"]
-SLICERS = ("d0", "d1", "e0", "e1")
 TRIM_BITS = 7
 TRIM_MAX = 2 ** (TRIM_BITS - 1) - 1
 CTLE_CODES = 16
-
-# bench sources
-TX_EMF = 1.6            # Vppd, 800 mVppd into a matched load
-TX_EDGE = 60e-12 / 0.6  # full ramp of a 60 ps 20-80 % edge
-CLOCK_EMF = 1.2         # Vppd, 600 mVppd into the 100 ohm termination
-CLOCK_EDGE_2080 = 80e-12
-CLOCK_FADE = 200e-12
-COMMON_MODE = 0.6
-T_START = 1e-9          # sources hold their common mode until here
 RESET_RELEASE = 3e-9
-I_CLOCK_RISE = 1.25e-9  # first I crossing; Q lags by a quarter period
 
 
 def bus(prefix, count):
@@ -169,24 +156,6 @@ class Lane:
         return (f"vtxp txp_src 0 {self.pwl(points_p)}\nvtxn txn_src 0 {self.pwl(points_n)}\n"
                 "rtxp txp_src txp 50\nrtxn txn_src txn 50\n")
 
-    def clock_sources(self, stop):
-        """I and Q at 1 GHz, 50 ohm per side, at common mode through the operating point.
-
-        Each side is tanh(k sin) about the common mode, with k set for 80 ps 20-80 % edges, faded in
-        over the first nanosecond. Smooth edges carry no breakpoints, which halves the lane's time steps
-        against PWL clocks.
-        """
-        amplitude = CLOCK_EMF / 4
-        sharpness = math.atanh(0.6) / math.sin(math.pi * CLOCK_EDGE_2080 / CLOCK_PERIOD)
-        fade = f"0.5*(1+tanh((time-{T_START:.4e})/{CLOCK_FADE:.4e}))"
-        text = ""
-        for name, first in (("i", I_CLOCK_RISE), ("q", I_CLOCK_RISE + CLOCK_PERIOD / 4)):
-            wave = f"tanh({sharpness:.5f}*sin({2 * math.pi / CLOCK_PERIOD:.6e}*(time-{first:.6e})))"
-            text += (f"bck{name}p ck{name}p_src 0 v={COMMON_MODE}+{amplitude}*{fade}*{wave}\n"
-                     f"bck{name}n ck{name}n_src 0 v={COMMON_MODE}-{amplitude}*{fade}*{wave}\n"
-                     f"rck{name}p ck{name}p_src ck{name}p 50\nrck{name}n ck{name}n_src ck{name}n 50\n")
-        return text
-
     def lane_instance(self):
         ports = (["rxp", "rxn", "ckip", "ckin", "ckqp", "ckqn", "ibias"] + bus("en", 15) + ["cal", "sad", "sbd"]
                  + bus("wd", 16) + ["sae", "sbe"] + bus("we", 16)
@@ -236,7 +205,7 @@ class Lane:
         print(f"lane: clock path delay at interpolator code {code}", flush=True)
         stop = 12e-9
         deck = self.preamble(f"lane clock delay code {code}")
-        deck += self.clock_sources(stop)
+        deck += quadrature_clocks()
         deck += self.control_sources(scan_controls(0, code))
         ports = (["ckip", "ckin", "ckqp", "ckqn", "sad", "sbd"] + bus("wd", 16) + ["sae", "sbe"] + bus("we", 16)
                  + ["ckd", "ckdb", "cke", "ckeb", "vdd", "0"])
@@ -260,7 +229,7 @@ class Lane:
         deck += self.bias_source()
         deck += self.tx_sources(bits)
         deck += f"xch txp txn rxp rxn {self.channel}\n"
-        deck += self.clock_sources(stop)
+        deck += quadrature_clocks()
         deck += self.control_sources(controls)
         deck += f"vrstn rstn 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 50e-12:.3e} {self.vdd})\n"
         deck += self.lane_instance()

@@ -4,7 +4,7 @@ import pathlib
 
 import numpy as np
 
-from catrx import measure, spice
+from catrx import bench, measure, spice
 
 CODES = 64
 PERIOD = 1e-9
@@ -24,14 +24,6 @@ MAX_STEP = 10e-12
 # bench quadrature clocks for the sources front: clk_rx's outputs at slow (doc/pi_spread.md)
 CLOCK_EDGE_2080 = 62e-12
 CLOCK_FIRST_RISE = 0.1e-9
-
-# I and Q pairs for the clk_rx front, as the lane's bench drives them
-PAIR_EMF = 1.2
-PAIR_EDGE_2080 = 80e-12
-PAIR_COMMON_MODE = 0.6
-PAIR_START = 1e-9
-PAIR_FADE = 200e-12
-PAIR_FIRST_RISE = 1.25e-9
 
 # control lines as the logic drives them: a 50 ps ramp behind a cell's output resistance and the route
 CONTROL_RAMP = 50e-12
@@ -167,20 +159,6 @@ def bench_clocks(vdd, edge_2080=CLOCK_EDGE_2080):
     return text
 
 
-def pair_clocks():
-    """I and Q pairs as the lane's bench: 600 mVppd into 100 ohm, 80 ps edges, faded in at the common mode."""
-    amplitude = PAIR_EMF / 4
-    k = math.atanh(0.6) / math.sin(math.pi * PAIR_EDGE_2080 / PERIOD)
-    fade = f"0.5*(1+tanh((time-{PAIR_START:.4e})/{PAIR_FADE:.4e}))"
-    text = "* I and Q pairs, 50 ohm per side\n"
-    for name, rise in (("i", PAIR_FIRST_RISE), ("q", PAIR_FIRST_RISE + PERIOD / 4)):
-        wave = f"tanh({k:.5f}*sin({2 * math.pi / PERIOD:.6e}*(time-{rise:.6e})))"
-        text += (f"bck{name}p ck{name}p_src 0 v={PAIR_COMMON_MODE}+{amplitude}*{fade}*{wave}\n"
-                 f"bck{name}n ck{name}n_src 0 v={PAIR_COMMON_MODE}-{amplitude}*{fade}*{wave}\n"
-                 f"rck{name}p ck{name}p_src ck{name}p 50\nrck{name}n ck{name}n_src ck{name}n 50\n")
-    return text
-
-
 CLOCK_LOAD = f"""* next stage of an interpolator output: the deser's clock input stage and a slicer's clock pin
 .subckt pi_clock_load in vdd vss
 xmn1 mid in vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -226,7 +204,7 @@ def deck(order=ORDER, *, vdd, models, cells, front="sources", dwell=None, start=
         # both walks must change word at the same instants
         if len(walk(order)) != len(walk([c + 16 for c in order])):
             raise ValueError("with clk_rx in front the order must move the data code one step at a time")
-        lines.append(pair_clocks())
+        lines.append(bench.quadrature_clocks())
         lines.append(control_sources(order, dwell, start, vdd, "d"))
         lines.append(control_sources(order, dwell, start, vdd, "e", offset=16))
         pins = ("ckip ckin ckqp ckqn sad sbd " + " ".join(f"wd{i}" for i in range(16)) + " sae sbe "

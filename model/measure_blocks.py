@@ -16,15 +16,15 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
-from catrx import measure as waveform, pi_sweep, pulse, spice  # noqa: E402
+from catrx import bench, measure as waveform, pi_sweep, pulse, spice  # noqa: E402
 from model import eye, link  # noqa: E402
 from model import tables as table_set  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "channel"))
 import stripline  # noqa: E402
 
-LEAVES = ["rx_pad", "rx_term", "ctle_hf", "ctle_mf", "ctle_buf", "bias_gen", "clk_rx", "pi", "slicer", "deser"]
-LEVELS = ["ctle", "rx_afe", "rx_clk", "rx_lane"]
+LEAVES = bench.LEAVES
+LEVELS = bench.LEVELS
 CHANNEL = "ch14"
 BOLTZMANN = 1.380649e-23
 # Channel thermal noise of a short-channel input device, taken at the long-channel bound of 1 rather

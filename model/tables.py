@@ -4,18 +4,20 @@ import pathlib
 import numpy as np
 from scipy.special import erf
 
+from catrx import bench
+
 VERSION = 1
-UI_S = 500e-12
-CLOCK_PERIOD_S = 2 * UI_S
+UI_S = bench.UI
+CLOCK_PERIOD_S = bench.CLOCK_PERIOD
 CTLE_CODES = 16
 PI_CODES = 64
 TRIM_CODES = 127
-SLICERS = ("d0", "d1", "e0", "e1")
+SLICERS = bench.SLICERS
 
-# bench alignment, as in benches/lane.py
-TX_START_S = 1e-9
-I_CLOCK_RISE_S = 1.25e-9
-TX_EMF_V = 0.8
+# bench alignment of the lane's sources
+TX_START_S = bench.T_START
+I_CLOCK_RISE_S = bench.I_CLOCK_RISE
+TX_EMF_V = bench.TX_EMF / 2
 TX_RJ_S = 1e-12
 
 # Every key with its kind and shape. "n" and "m" are free lengths, checked for agreement below.

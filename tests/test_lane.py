@@ -83,8 +83,7 @@ def _clock_sides(text, name):
 
 
 def test_clock_source_edges_and_phases():
-    bench = lane.Lane.__new__(lane.Lane)
-    text = bench.clock_sources(6e-9)
+    text = lane.quadrature_clocks()
     t, p, n = _clock_sides(text, "i")
     diff = p - n
     assert np.allclose(p + n, 2 * lane.COMMON_MODE)
