@@ -21,14 +21,15 @@ means the part that carries the fix does not exist yet, and the case stands in `
      - high
      - Fractional proportional gain (default 1/2 code), latency of at most two words, dither booked
        from the bit-exact model, eye-width target 0.55 UI.
-     - Not built yet (logic and model).
+     - ``model`` bench prints ``dither_codes_pp`` at 200 ppm (3.7 codes peak to peak at slow, model, with
+       Kp 2^-2) and at the JTOL point; cocotb ``test_vote_latency`` measures 1.5 words.
    * - R2
      - Offset calibration that stops near 50 % ones times out on most good dies, because adjacent
        trim codes read 16 % and 84 % with the slicer noise.
      - high
      - Binary search on the sign of the majority, keep the code at the crossing nearer one half, time out
        only when both end codes give the same majority.
-     - Not built yet (logic).
+     - cocotb ``test_offset_cal_spread``, ``test_offset_cal_zero_noise`` and ``test_offset_beyond_range``.
    * - R3
      - The 100 nF couplings take the first TX bit as their operating point, so up to 325 mV of offset
        reaches the slicers. The clock receiver's couplings start off too.
@@ -46,7 +47,7 @@ means the part that carries the fix does not exist yet, and the case stands in `
        the scan centre back by up to 26 codes at 200 ppm.
      - medium
      - Edge = loop + 16, data = loop + offset, scan with the loop running.
-     - Not built yet (logic).
+     - cocotb ``test_margin_scan_200ppm`` (centre within one code of the model's eye centre).
    * - R6
      - Peaking taken only from DC attenuation leaves -11 dB of DC gain at 13 dB of peaking and shrinks the
        long-run level to 183 mVppd.
@@ -57,9 +58,9 @@ means the part that carries the fix does not exist yet, and the case stands in `
      - Clock duty errors of 2 % move the sampling phases with the code by 30 to 60 ps.
      - medium
      - Duty of 50 +-0.5 % in the clock receiver, sampler phase error over the 64 codes of 10 ps or less.
-     - Lane bench prints ``clk_duty_pct``. ``benches/unit/pi_phase.sp`` (schematic, tt) puts ckd within
-       4.2 degrees INL over the 64 codes, but ckdb spreads by 28 ps, over the 10 ps. Still open (listed
-       under ``pi_inl``); the signoff ``pi`` bench is not built yet.
+     - Lane bench prints ``clk_duty_pct``; ``make pi-spread`` (``doc/pi_spread.md``) prints the spread of
+       ck-to-ckb and data-to-edge spacing over the 64 codes with clk_rx in front. The 28 ps once seen on
+       ckdb came from a deck that measured inside the interpolator's latency.
    * - R8
      - Calibration that ties only the slicer inputs to vcm never trims the CTLE's own offset.
      - medium
@@ -77,14 +78,15 @@ means the part that carries the fix does not exist yet, and the case stands in `
        5 mV missing from the budget.
      - medium
      - Kickback of 3 mV or less with the neighbour clocked, booked in the budget and the model.
-     - ``benches/unit/slicer_kick.sp`` (schematic, block alone); not yet in a model.
+     - ``benches/unit/slicer_kick.sp`` (schematic, block alone); the link model measures the kick at each
+       corner and applies it to the neighbour's decision.
    * - R11
      - The logic's only clock comes from the interpolator that it controls, and an illegal select at
        power-up can stop it.
      - high
      - Every (sa, sb, w) gives a running clock; interpolator encoder with an asynchronous reset to code 0.
      - ``benches/unit/pi_random.sp`` for the block (eight random control words, clock running in all
-       eight windows at tt, schematic); the encoder is not built yet.
+       eight windows at tt, schematic); the logic's Icarus reset test (``reset_unknown_outputs``).
    * - S1
      - Offset calibration starts before the board couplings have charged. With discharged couplings the
        replica takes 435 us (tt) and 606 us (slow) to bring vcm within 10 mV, and vcm is only 94 mV (tt)
@@ -93,15 +95,16 @@ means the part that carries the fix does not exist yet, and the case stands in `
      - high
      - A wait state before offset calibration sized for the slow corner's charge time with margin
        (1 ms), and the coupling limit stated in the datasheet.
-     - ``benches/unit/vcm_startup.sp`` (schematic, tt and slow); the wait state is not built yet (logic).
+     - ``benches/unit/vcm_startup.sp`` (schematic, tt and slow); the WAIT state (1.000 ms at reset,
+       register ``WAIT_LENGTH``), cocotb ``test_wait_length``.
    * - S2
      - A margin-scan jump from +12 to -12 flips the edge-bank select while it carries 12 of 16 units,
        which jumps ckd by 375 ps and can give a runt pulse on the clock that the logic itself runs on.
      - high
      - The encoder walks one code per word clock to any new offset or override, flipping a select only
        at zero weight of its bank.
-     - The lane bench's own code table obeys the rule (``tests/test_lane.py``); the encoder and its
-       cocotb assertion are not built yet.
+     - The cocotb harness asserts the rule on every half-word of every test, and ``test_walk_rule`` walks
+       across every quadrant boundary.
    * - S3
      - The shipped C_comp would come from the pad and termination alone, without the CTLE input (87 to
        156 fF per side by corner), and the IBIS check sweeps the same netlist, so it can't see the gap.
@@ -109,3 +112,115 @@ means the part that carries the fix does not exist yet, and the case stands in `
      - Both the shipped and the check sweep use the pads, the termination and the biased ``ctle_hf``
        input in normal mode, as the ``rl`` bench already does.
      - ``rl`` bench includes the CTLE input; the IBIS sweep is not built yet.
+
+The first transistor lane was reviewed the same way (L1 to L8), and so was the change for the
+operating range (N1 to N5). The CTLE's rework over the whole range (L1, L2, L7, N1, N3, N4, and the
+ctle_hf half of L8) belongs to the next step of the plan, and those rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At mos_ss, 1.14 V and -40 C every CTLE inverter sits near both thresholds with a third of its tt
+       current; the whole CTLE has -6.4 dB at 1 GHz and the lane makes 2 errors in 136 bits.
+     - high
+     - Gate drive held over the range by a replica loop a stage (level shift one way, source-switch
+       current limit the other).
+     - Next step. Listed as ``crossed_slow_cold_ctle``.
+   * - L2
+     - The boost stage's high-pass corner at 220 MHz boosts where the channel loses little, so every
+       corner trains to code 0.
+     - high
+     - High-pass corner near 1 GHz, trained code between 4 and 11 at every corner.
+     - Next step. The lane and model benches print the trained ``ctle_code`` and ``model_best_code``
+       (0 or 1 at tt and slow now); listed as ``ctle_code_range``.
+   * - L3
+     - The lane's eye is clipped, so a linear model of the CTLE over-predicts it.
+     - high
+     - ctle_hf and ctle_mf within 1 dB of linear; the model applies ctle_buf's measured large-signal
+       transfer after the linear response.
+     - ``benches/unit/ctle_compression.sp`` (at the largest input, code 15, schematic: ctle_hf 0.15 to
+       0.45 dB, ctle_mf 0.41 to 0.43 dB, ctle_buf 0.28 to 0.31 dB over tt, slow and fast);
+       ``model_match`` at every corner.
+   * - L4
+     - The slicer is a double-tail latch, not the StrongARM that the specification names, and takes
+       339 ps at slow for 5 mV.
+     - medium
+     - StrongARM with buffered outputs into the SR latch, three recorded attempts, else the
+       double-tail stays and the deviation is listed.
+     - Three StrongARM attempts missed (``doc/design_failures.md``, Slicer); the double-tail stays and
+       ``slicer_strongarm`` and ``slicer_tcq`` are listed.
+   * - L5
+     - clk_rx's added jitter was estimated at 3.7 ps from linearised noise, against 0.5 ps.
+     - medium
+     - RJ from a transient with seeded noise sources sized from ``.noise``.
+     - ``make clock-jitter`` (``doc/clock_jitter.md``): 0.21 ps at tt and 0.39 ps at slow at ckd,
+       schematic; the 3.7 ps came from a square root taken of a figure already in rms. The model uses
+       0.39 ps.
+   * - L6
+     - CI took 30 to 44 minutes with three rows built, the fault reran the lane, and the interpolator
+       deck took 23 minutes.
+     - medium
+     - ``pi`` bench on bench clocks at 3 CPU minutes a sample or less, faults on short benches,
+       ``.ci/run`` under 60 minutes.
+     - ``pi`` bench takes 90 to 116 CPU s a sample; the faults run the ``logic``, ``model`` and
+       ``slicer`` benches; ``.ci/run`` prints its time.
+   * - L7
+     - ctle_hf's input is 115 to 156 fF a side against 100 fF, and its DC-path cal switch is about 70 ps
+       at slow against 10 ps.
+     - low
+     - Both rechecked once the level shifters are in.
+     - Next step.
+   * - L8
+     - Two scratch logs are committed, and ctle_hf repeats one segment thirty times.
+     - low
+     - Remove the logs; one segment subcircuit in ctle_hf.
+     - The logs are gone; the ctle_hf rewrite is the next step's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 7 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - A resistor level shift only adds drive, so one setting can't hold the current both at
+       slow_cold and at fast_hot.
+     - high
+     - One loop acting both ways, a standing shift at tt and a clamp for a missing bias.
+     - Next step.
+   * - N2
+     - Offset is calibrated once and the lane runs at another code, whose segments move the offset by
+       4 to 6.5 mV sigma.
+     - high
+     - Offset calibration at every code inside CTLE_SEARCH and again at the chosen code.
+     - Built into ``seq``; cocotb ``test_ctle_offset_per_code`` (all 18 calibrations within one LSB of
+       that code's offset).
+   * - N3
+     - The shifter's R and bypass C divide the gate signal above the doublet and, under CMFB control,
+       add a pole under the CM crossover.
+     - high
+     - Loads' gates get the same R to C ratio; CM control stays on the correction devices.
+     - Next step.
+   * - N4
+     - A net current at a shifter's input drops across different resistances in cal and in normal
+       mode, so cal trims the wrong offset.
+     - medium
+     - Shifters draw no net DC current from their input.
+     - Next step.
+   * - N5
+     - A 6-bit trim can't hold an LSB of 2 mV and a range of 60 mV over the corners, and the combined
+       sigma is 14 to 17 mV.
+     - medium
+     - 7-bit sign-magnitude trim, LSB of 2 mV or less, range of 90 mV or more at every corner.
+     - 7-bit trim in ``slicer``, the logic and the model; ``slicer`` bench (offset after trim at tt,
+       slow and fast); the model's tables print ``model_lsb_mv`` and ``model_trim_range_mv``.

@@ -115,6 +115,14 @@ setting, and the log says so.
 
 **Trim units gated by the inputs reached only 22 mV at slow and nearly doubled the input capacitance.** Fix: units gated by a local replica reference that does not load the inputs.
 
+**Three StrongARM attempts, recorded.** (1) At the lane's common mode (0.58 V at 1.14 V), the best sizing (8 to 9u pair, 12u tail) gave 298 ps at slow and 506 to 537 ps at slow_cold, because the input pair runs near threshold there and the latch regenerates near mid-rail where both devices are weak. (2) At 0.62 vdd (0.707 V at 1.14 V) the core alone gave 224 ps at slow and 271 ps at slow_cold, but with the trim added 5 mV did not resolve at slow and the latch kept over 30 mV of memory: the tail and internal nodes swing about 1 V a cycle and pulled the weakly held trim gates to 1.5 V, and the q drivers loaded the side that must flip more than the side that holds. (3) The same common mode with two inverters before the q drivers, a 1.5u precharge, equalisers and trim units on shared reference nodes with drain switches held the trip point within 2 mV in both ramp directions, but took 344 ps at slow and 376 ps at slow_cold, and its range spread from 74 mV (slow_cold) to 120 mV (fast) because 0.15u trim fingers do not track the input pair. Fix: none that met 300 ps; the double-tail latch stays (345 ps at slow, 355 ps at slow_cold), listed as `slicer_strongarm` and `slicer_tcq`. A later StrongARM needs ctle_buf's output common mode near 0.62 vdd.
+
+**First trim search of the offset bench lost 7 of 90 samples.** With mismatch one trim code moves the trip point by 2 to 6 mV, and a search that assumed 2 mV stepped past the window. Fix: a bracketed search that uses the slope measured on the sample.
+
+**Offset bench too slow at 5 ps steps.** 41 s a sample. Fix: a 40 ps largest step, which gave the same trip points.
+
+**7-bit trim collapses at slow_cold and is not monotonic.** The trim units take their bias from an inverter at its own trip point, about 20 mV above the input common mode at slow_cold, so they run in weak inversion and the range is +-35 mV against 90. The step at +-31/32 folds back at every corner. Two further attempts on the trim alone: (1) unit pairs on two taps of an rppd divider with every bit built from whole unit cells, decoder included, gave 1.86 mV a code at tt but +-31 mV at slow_cold and a fold-back from a divider tap that was still settling during the trip search (0.530 V after 4 ns, 0.581 V after 40 ns); (2) the same with a sign inverter in every cell read monotonic at about 1.7 mV a code at tt once the bias had settled, but did not fix slow_cold. The cause is that gm per um of a 0.15u finger against the 3.43u input finger is 0.51 at slow_cold and 2.08 at fast. Open: trim devices with the input finger's width driven by a voltage DAC centred on vcm, and a stiffer trim bias. Listed as `slicer_trim`.
+
 ## Logic
 
 **Variable double index into a packed array.** Icarus rejected `decisions[s][i]` with a variable slicer index ("Array index expressions must be constant"). Fix: one flat vector indexed `8*s+i`.
