@@ -48,7 +48,8 @@ cl ck 0 50f
 clb ckb 0 50f
 
 .control
-tran 2p 24n
+* run 1.5 ns past the last window, so its period finds a second edge at the slowest corners
+tran 2p 25.5n
 let vh = v(vdd)[0]/2
 let n = 8
 let running = 0

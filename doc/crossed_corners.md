@@ -165,6 +165,27 @@ which was not run.
   rising edges in a 1.8 ns window, which a running 1 GHz clock does not always give; it now uses `lt`
   and `gt` and asks for one edge, and reports 8 of 8 windows running at tt. `clk_rx_noise.sp` used
   `deriv` in `meas`, which ngspice 45 does not support; it now takes the slopes from `deriv()`
-  vectors and reports 3.7 ps rms of added jitter at the first stage at tt, over the 0.5 ps budget
-  (listed in `signoff/pending` as `clk_rx_rj`).
+  vectors. The 3.7 ps rms it first reported came from a square root taken of `onoise_total`, which
+  is already an rms voltage; it now reports 0.13 ps at the first stage at tt, and the seeded-noise
+  transient of `make clock-jitter` gives 0.21 ps at tt and 0.39 ps at slow at ckd
+  (`doc/clock_jitter.md`).
 - Mismatch. Every run uses the corner libraries without mismatch samples.
+
+## Slicer with the 7-bit trim
+
+The slicer was rebuilt with a 7-bit sign-magnitude trim after the table above was made, so its rows
+there describe the 6-bit design. Its unit testbenches were run again through `tools/ngrun` at the
+locked corners and at slow_cold (schematic, no mismatch):
+
+| figure (budget) | tt | slow | fast | slow_cold |
+|---|---|---|---|---|
+| clock-to-q at 5 mV, ps (<= 300), `slicer_tcq.sp` | 247 | 345 | 179 | 355 |
+| input capacitance, clock low / high, fF (<= 15), `slicer_cin.sp` | 4.1 / 6.2 | 4.0 / 5.8 | 4.2 / 6.7 | 4.0 / 5.8 |
+| kickback, mV (<= 3), `slicer_kick.sp` | 1.16 | 0.82 | not run | 0.87 |
+| average trim LSB, mV (<= 2), `slicer_trim.sp` | 2.00 | 1.67 | 1.95 | 0.56 |
+| trim at +-63 codes, mV (>= 90) | +-125 | +-104 | +-122 | +-35 |
+| largest / smallest trim step, mV | 3.45 / -3.8 | 2.7 / -3.3 | 3.95 / -4.05 | 2.7 / -0.8 |
+
+The slicer misses its resolution time at slow and slow_cold, and its trim range at slow_cold, and the
+trim folds back at the +-31/32 step at every corner (`slicer_tcq`, `slicer_trim` in
+`signoff/pending`). fast_hot, ss_bcs and ff_wcs were not run for the slicer.
