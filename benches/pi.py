@@ -64,6 +64,8 @@ def main():
     rise = pi_sweep.phases(wave, vdd=vdd)
     fall_b = pi_sweep.phases(wave, vdd=vdd, output="ckdb", falling=True)
     skew = (fall_b - rise + pi_sweep.PERIOD / 2) % pi_sweep.PERIOD - pi_sweep.PERIOD / 2
+    rise_b = pi_sweep.phases(wave, vdd=vdd, output="ckdb")
+    spacing_error = (rise_b - rise) % pi_sweep.PERIOD - pi_sweep.PERIOD / 2
     figures = pi_sweep.linearity(rise)
     windows = pi_sweep.windows()
     t = wave["scale"]
@@ -84,6 +86,7 @@ def main():
     print(f"span_ps = {figures['span_s'] * 1e12:.3f}")
     print(f"delay_ps = {rise[0] * 1e12:.3f}")
     print(f"skew_ps = {np.max(np.abs(skew)) * 1e12:.3f}")
+    print(f"spacing_error_ps = {np.max(np.abs(spacing_error)) * 1e12:.3f}")
     print(f"pi_mw = {power * 1e3:.4f}")
 
 
