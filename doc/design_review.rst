@@ -58,9 +58,10 @@ means the part that carries the fix does not exist yet, and the case stands in `
      - Clock duty errors of 2 % move the sampling phases with the code by 30 to 60 ps.
      - medium
      - Duty of 50 +-0.5 % in the clock receiver, sampler phase error over the 64 codes of 10 ps or less.
-     - Lane bench prints ``clk_duty_pct``; ``make pi-spread`` (``doc/pi_spread.md``) prints the spread of
-       ck-to-ckb and data-to-edge spacing over the 64 codes with clk_rx in front. The 28 ps once seen on
-       ckdb came from a deck that measured inside the interpolator's latency.
+     - Lane bench prints ``clk_duty_pct``; ``make pi-spread`` (``doc/pi_spread.md``, schematic, clk_rx in
+       front) gives a ck-to-ckb spacing of 500.00 ps with 0.14 ps of spread over the 64 codes at slow,
+       and 0.99 ps of data-to-edge spread. The ``pi`` bench prints ``spacing_error_ps`` per mismatch
+       sample (up to 22 ps at slow, listed as ``pi_linearity``).
    * - R8
      - Calibration that ties only the slicer inputs to vcm never trims the CTLE's own offset.
      - medium
