@@ -189,3 +189,23 @@ locked corners and at slow_cold (schematic, no mismatch):
 The slicer misses its resolution time at slow and slow_cold, and its trim range at slow_cold, and the
 trim folds back at the +-31/32 step at every corner (`slicer_tcq`, `slicer_trim` in
 `signoff/pending`). fast_hot, ss_bcs and ff_wcs were not run for the slicer.
+
+## Interpolator with two mixing paths
+
+The interpolator was rebuilt with two mixing paths on opposite phases after the table above was made,
+so its rows there describe the earlier design. `benches/pi.py` was run by hand on bench clocks at each
+corner and crossing (schematic, no mismatch, 10 ps largest step):
+
+| corner | ck-to-ckb spacing (ps) | ck/ckb skew (ps) | DNL (LSB) | INL (deg) | power (mW) |
+|---|---|---|---|---|---|
+| tt | 499.92 to 500.08 | 3.77 | 0.28 | 3.80 | 1.30 |
+| fast | 499.96 to 500.04 | 1.06 | 0.47 | 9.37 | 1.60 |
+| slow_cold | 499.84 to 500.16 | 3.96 | 0.44 | 6.99 | 1.03 |
+| fast_hot | 499.95 to 500.05 | 1.58 | 0.48 | 11.88 | 1.30 |
+| ss_bcs | 499.89 to 500.11 | 3.67 | 0.39 | 4.51 | 1.08 |
+| ff_wcs | 499.93 to 500.07 | 1.04 | 0.33 | 6.78 | 1.58 |
+
+No code reverses at any corner, and `pi_random.sp` runs 8 of 8 windows at tt and slow_cold. The DNL
+now holds 0.5 LSB at fast_hot, where the earlier design gave 0.61, but it is 0.51 at slow, and the INL
+exceeds the 8 deg target at fast and fast_hot (the locked row is 16 deg at slow). Both are listed as
+`pi_linearity`.
