@@ -12,6 +12,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from catrx import measure, prbs, spice  # noqa: E402
+from catrx.pi_sweep import controls as pi_controls  # noqa: E402
 
 from catrx.bench import (CLOCK_EDGE_2080, CLOCK_EMF, CLOCK_PERIOD, COMMON_MODE, I_CLOCK_RISE,  # noqa: E402
                          LEAVES, LEVELS, SLICERS, T_START, TX_EDGE, TX_EMF, UI, quadrature_clocks)
@@ -28,16 +29,6 @@ RESET_RELEASE = 3e-9
 
 def bus(prefix, count):
     return [f"{prefix}{i}" for i in range(count)]
-
-
-def pi_controls(code):
-    """(sa, sb, w) for an interpolator code, every step changing one line."""
-    code %= 64
-    quadrant, step = divmod(code, 16)
-    sa = quadrant in (1, 2)
-    sb = quadrant in (2, 3)
-    w = step if quadrant in (0, 2) else 16 - step
-    return int(sa), int(sb), w
 
 
 def trim_lines(value):
