@@ -66,24 +66,6 @@ def spiceinit():
     ])
 
 
-FAILURE = re.compile(r"^\s*(Error|error):|simulation\(s\) aborted|Timestep too small", re.MULTILINE)
-SINGULAR = re.compile(r"singular matrix")
-STEPPING_DONE = re.compile(r"stepping completed")
-
-
-def log_failed(text, returncode=0):
-    """Whether an ngspice log shows a failed run.
-
-    A singular matrix met on the way to an operating point counts only when no gmin or source stepping
-    completed after it, because the stepping that follows it is what recovers the operating point.
-    """
-    if returncode != 0 or FAILURE.search(text):
-        return True
-    recovered = [match.end() for match in STEPPING_DONE.finditer(text)]
-    last = recovered[-1] if recovered else -1
-    return any(match.start() > last for match in SINGULAR.finditer(text))
-
-
 def run(deck, workdir, name="run"):
     """Write deck into workdir and run ngspice in batch mode there.
 
@@ -99,7 +81,10 @@ def run(deck, workdir, name="run"):
         proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
                               stdout=log, stderr=subprocess.STDOUT)
     text = log_path.read_text(errors="replace")
-    if log_failed(text, proc.returncode):
+    failed = proc.returncode != 0 or re.search(
+        r"^\s*(Error|error):|simulation\(s\) aborted|Timestep too small|singular matrix",
+        text, re.MULTILINE)
+    if failed:
         tail = "\n".join(text.splitlines()[-30:])
         raise RuntimeError(f"ngspice failed in {workdir} ({name}):\n{tail}")
     return text
