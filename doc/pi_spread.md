@@ -69,11 +69,6 @@ The sweep's error from settling is therefore about 0.02 ps a code at slow. A lat
 (at a colder corner, for example) would leave part of the previous word in the codes whose edge lands
 earliest, so repeat this check before you trust a sweep at such a corner.
 
-These settling figures were taken on the earlier single-path interpolator. The two-path design below
-has about the same latency at slow (code 0 at 815 ps from the ck0 pin, against 818 ps), and the check
-was not repeated on it. Its code 0 at the end of a clk_rx sweep lands within 0.02 ps of code 0 at the
-start.
-
 ## Sign-off bench
 
 `benches/pi.py` is a command bench (`[[bench]] name = "pi"`, cell `pi`). It takes the corner's models
@@ -115,66 +110,27 @@ Every run also writes `pi_delays.csv` (delay, step and ckdb skew of each code) t
 
 ### Results at slow
 
-`signoff sim signoff/catrx.toml pi --corner slow -j 2 --out build/pi_fix/signoff-slow`, the nominal
-corner and ten mismatch samples (seeds 1 to 10). The last column is the spacing from a ckd rise to the
-next ckdb rise over the 64 codes, taken from each run's `pi.txt` with `pi_sweep.phases`, because the
-bench does not print it.
+`signoff sim signoff/catrx.toml pi --corner slow -j 2 --out build/pi_helper/signoff-slow`, the nominal
+corner and ten mismatch samples (seeds 1 to 10):
 
-| run | CPU s | codes_per_period | reversals | inl_deg | dnl_lsb | skew_ps | ckd to ckdb (ps) |
-|---|---|---|---|---|---|---|---|
-| slow | 209 | 64 | 0 | 6.17 | 0.51 | 3.89 | 499.86 to 500.14 |
-| sample 1 | 205 | 64 | 0 | 5.82 | 0.59 | 2.93 | 507.40 to 522.15 |
-| sample 2 | 211 | 64 | 0 | 11.69 | 0.55 | 5.73 | 495.81 to 509.07 |
-| sample 3 | 204 | 64 | 0 | 8.04 | 0.65 | 2.06 | 497.82 to 511.63 |
-| sample 4 | 179 | 64 | 0 | 8.05 | 0.54 | 4.39 | 489.23 to 512.39 |
-| sample 5 | 187 | 64 | 0 | 7.35 | 0.57 | 6.55 | 494.13 to 510.81 |
-| sample 6 | 202 | 64 | 0 | 7.34 | 0.51 | 4.69 | 491.52 to 508.01 |
-| sample 7 | 208 | 64 | 0 | 7.86 | 0.70 | 6.17 | 478.85 to 515.24 |
-| sample 8 | 201 | 64 | 0 | 5.73 | 0.58 | 6.92 | 495.80 to 520.60 |
-| sample 9 | 198 | 64 | 0 | 7.46 | 0.64 | 10.11 | 488.91 to 498.99 |
-| sample 10 | 192 | 64 | 0 | 8.60 | 0.56 | 5.46 | 485.34 to 509.42 |
-
-The rows `pi_codes`, `pi_monotonic` and `pi_inl` are met in every run. At the nominal corner the
-spacing is 500 ps within 0.14 ps and the skew is 3.9 ps, but the DNL is 0.51 LSB against 0.5, with
-steps from 7.6 ps at the quadrant ends to 19.3 ps in the middle. The samples miss several targets:
-every one has a DNL above 0.5 LSB (0.70 at worst), four have an INL above 8 degrees (11.7 at worst),
-six have more than 5 ps of skew (10.1 at worst), and the spacing ranges from 478.9 ps to 522.2 ps. The
-spread of the spacing comes from mismatch between the two mixing paths, whose unit NMOS (0.4 um by
-0.13 um) have about 17 mV of threshold sigma each.
-
-## Output duty
-
-The interpolator contains two identical mixing paths (`pi_path`). Path one takes the phases that the
-code selects, and path two takes the opposite phase on each bank (ck180 in place of ck0, ck270 in place
-of ck90, and the reverse) with the same weights, so its mix is that of path one 500 ps later. ck rises
-on the falling mix edge of path one and falls on the falling mix edge of path two, and ckb does the
-reverse. The spacing from ck to ckb therefore does not depend on how the rising and falling mix edges
-differ. With one path, ck took its fall from the rising mix edge and was high for 477 ps at tt and
-453 ps at slow.
-
-Each output has its PMOS driven by one path and its NMOS by the other. Each path drives for about half
-a period or less (ib stays high for 475 to 504 ps at fast and at most 482 ps at slow), so the two
-devices on one output overlap by 4 ps at most, and the cross-coupled keepers hold both outputs in the
-gap. The ib inverter of each path is 0.7/1.4 um, because ib drives a 2 um NMOS where pb drives a 4 um
-PMOS. With 1/2 um, ckdb fell 6.6 ps before ckd rose at slow.
-
-`python3 benches/pi.py --corner CORNER --dir build/pi_fix/pi-CORNER` on bench clocks, with the spacing
-taken from `pi.txt` as above:
-
-| corner | ckd to ckdb (ps) | skew_ps | dnl_lsb | inl_deg | reversals | pi_mw |
+| run | CPU s | codes_per_period | reversals | inl_deg | dnl_lsb | skew_ps |
 |---|---|---|---|---|---|---|
-| tt | 499.92 to 500.08 | 3.77 | 0.28 | 3.80 | 0 | 1.30 |
-| slow | 499.86 to 500.14 | 3.89 | 0.51 | 6.17 | 0 | 1.06 |
-| fast | 499.96 to 500.04 | 1.06 | 0.47 | 9.37 | 0 | 1.60 |
-| slow_cold | 499.84 to 500.16 | 3.96 | 0.44 | 6.99 | 0 | 1.03 |
-| fast_hot | 499.95 to 500.05 | 1.58 | 0.48 | 11.88 | 0 | 1.30 |
-| ss_bcs | 499.89 to 500.11 | 3.67 | 0.39 | 4.51 | 0 | 1.08 |
-| ff_wcs | 499.93 to 500.07 | 1.04 | 0.33 | 6.78 | 0 | 1.58 |
+| slow | 115 | 64 | 0 | 4.65 | 0.43 | 1.01 |
+| sample 1 | 115 | 64 | 0 | 5.71 | 0.50 | 1.90 |
+| sample 2 | 105 | 64 | 0 | 9.59 | 0.47 | 2.51 |
+| sample 3 | 108 | 64 | 0 | 6.75 | 0.54 | 1.86 |
+| sample 4 | 112 | 64 | 0 | 5.89 | 0.45 | 1.29 |
+| sample 5 | 114 | 64 | 0 | 5.26 | 0.46 | 2.14 |
+| sample 6 | 114 | 64 | 0 | 5.61 | 0.42 | 2.60 |
+| sample 7 | 115 | 64 | 0 | 7.50 | 0.59 | 5.26 |
+| sample 8 | 116 | 64 | 0 | 4.28 | 0.47 | 0.07 |
+| sample 9 | 114 | 64 | 0 | 5.59 | 0.53 | 3.68 |
+| sample 10 | 90 | 64 | 0 | 7.89 | 0.49 | 0.97 |
 
-The slow row is the sign-off run above. At every corner and crossing the spacing holds 500 ps within
-0.2 ps and the skew stays under 5 ps. The DNL meets 0.5 LSB everywhere except at slow (0.51 LSB), and
-the INL meets 8 degrees except at fast (9.4 degrees) and fast_hot (11.9 degrees). The power is
-1.30 mW at tt and 1.60 mW at fast, against 0.79 mW and 0.96 mW for the single-path design.
+The rows `pi_codes`, `pi_monotonic` and `pi_inl` are met in every run. The design targets are not:
+four samples have a DNL above 0.5 LSB (0.59 at worst), sample 2 has an INL of 9.6 degrees against 8,
+and sample 7 has 5.3 ps of ck to ckb skew against 5 ps. At the nominal corner the steps run from
+9.0 ps at the quadrant ends to 18.4 ps in the middle of each quadrant.
 
 ## Spacing of the sampler clocks (R7)
 
@@ -184,46 +140,48 @@ through `blocks/levels/rx_clk.sp`. The edge interpolator walks 16 codes ahead of
 of the four outputs carries the load above. The walk starts at 20 ns, four time constants of the
 coupling network, and code 0 at the end of the walk lands within 0.02 ps of code 0 at its start. For
 each data code the tool takes the rising edges of ckd, ckdb, cke and ckeb. The spacing from ckd to
-ckdb should be 500 ps and that from ckd to cke 250 ps. Each corner takes 11 to 14 minutes; the table is
+ckdb should be 500 ps and that from ckd to cke 250 ps. Each corner takes about 7 minutes; the table is
 written to `build/pi_spread/table.md` and the per-code spacing to `build/pi_spread/CORNER/spacing.csv`.
 
-`tools/pi_spread --corners tt,slow --jobs 2 --dir build/pi_fix/pi_spread`:
+`tools/pi_spread --corners tt,slow --jobs 1 --dir build/pi_helper/pi_spread`:
 
 | figure | tt | slow |
 |---|---|---|
-| ckd to ckdb spacing, spread over the codes (ps) | 0.01 | 0.14 |
-| ckd to ckdb spacing, mean (ps) | 500.00 | 500.00 |
-| ckd to cke spacing, spread over the codes (ps) | 0.59 | 0.99 |
-| ckd to cke spacing, mean (ps) | 250.00 | 250.00 |
-| cke to ckeb spacing, spread over the codes (ps) | 0.01 | 0.11 |
-| cke to ckeb spacing, mean (ps) | 500.00 | 500.00 |
-| ckd INL from the I pins, end-point line (deg) | 3.78 | 6.50 |
-| ckd DNL (LSB) | 0.28 | 0.53 |
-| ckd reversals | 0.00 | 0.00 |
-| ckd delay from the I pins at code 0, modulo 1000 ps (ps) | 791.82 | 83.34 |
-| code 0 at the end less code 0 at the start (ps) | 0.02 | -0.01 |
+| ckd to ckdb spacing, spread over the codes (ps) | 15.2 | 9.3 |
+| ckd to ckdb spacing, mean (ps) | 476.9 | 452.5 |
+| ckd to cke spacing, spread over the codes (ps) | 3.6 | 4.7 |
+| ckd to cke spacing, mean (ps) | 249.9 | 249.9 |
+| cke to ckeb spacing, spread over the codes (ps) | 15.4 | 8.8 |
+| cke to ckeb spacing, mean (ps) | 476.9 | 452.6 |
+| ckd INL from the I pins, end-point line (deg) | 5.33 | 5.05 |
+| ckd DNL (LSB) | 0.36 | 0.49 |
+| ckd reversals | 0 | 0 |
 
-Every spacing lies within 1 ps of its ideal value over the 64 codes, inside the +-10 ps of R7. The
-single-path interpolator gave a mean ckd to ckdb spacing of 476.9 ps at tt and 452.5 ps at slow, which
-put the odd-bit samplers (D1, E1) 47 ps early at slow. These runs have no mismatch, and the sign-off
-samples above show that mismatch between the two paths moves the spacing by up to 22 ps.
+Both spreads lie within the +-10 ps of R7 at both corners (15.2 ps peak to peak is +-7.6 ps about the
+mean). The 28 ps ckdb spread that `benches/unit/pi_phase.sp` gave at tt came from a deck that measures
+the first edge 1 ns after each word changes, before the interpolator's latency has passed at every code.
 
-## Linearity at the fast corners
+The mean spacing from ckd to ckdb is short of 500 ps by 23 ps at tt and by 47 ps at slow, in both
+interpolators, so ckd is high for 45 % of the period at slow. The same shortfall (454 ps) appears on
+bench clocks (`python3 benches/pi.py --corner slow --dir build/pi_helper/pi-slow`), so it comes from the interpolator's rising and falling mix edges, not from clk_rx. It is
+static, so the scan offset does not follow it: the odd-bit samplers (D1, E1) sit about 47 ps early at
+slow against the even ones, and a loop that centres the average leaves each stream about 24 ps off
+its centre. This is outside the +-10 ps line of the timing budget and is not mended yet.
 
-The steps within each quadrant are skewed at the fast corners: they rise to a peak of about 23 ps at the
-fifth code of the quadrant and fall to 8 to 9 ps at its last code. Slower bank lines straighten the
-steps at fast and fast_hot but bend them the other way at slow, so the line resistor (6.5 um, 1.8 kohm)
-is a compromise between the two. The three design attempts ran on bench clocks through `pi_sweep` as
-the sign-off bench runs it (`build/pi_fix/variants`):
+## Nonlinearity at fast_hot
 
-| attempt | design | slow dnl / inl | fast_hot dnl / inl | fast dnl / inl |
-|---|---|---|---|---|
-| 1 (`n0`) | two paths, 5.2 um line resistor, ib 1/2 um | 0.44 / 5.1 | not run | not run |
-| 2 (`n2`) | two paths, 7.8 um line resistor, units 0.6/1.2 um, ib 0.7/1.4 um | 0.65 / 9.0 | 0.40 / 8.3 | not run |
-| 3 (`n1f`, kept) | two paths, 6.5 um line resistor, units 0.4/0.8 um, ib 0.7/1.4 um | 0.51 / 6.2 | 0.48 / 11.9 | 0.47 / 9.4 |
+At fast_hot (mos_ff, bcs passives, 1.14 V, 125 C) the steps are skewed within each quadrant: they
+rise from 13 ps at the quadrant's first code to 25 ps at its fifth, then fall to 7 ps at its last.
+`tools/pi_spread --corners fast_hot --jobs 1 --dir build/pi_helper/pi_spread_base` gives a DNL of
+0.61 LSB and an INL of 13.8 degrees from the end-point line (the phase sits up to 38 ps late in the
+middle of each quadrant), with 17.4 ps of ck to ckdb spread and a 464 ps mean spacing. Bench clocks
+give the same DNL (0.60 LSB), so the cause lies inside the interpolator. The row's 16 degrees holds,
+but the 0.5 LSB and 8 degree targets do not. The locked fast corner shows the same shape on bench
+clocks (`signoff sim signoff/catrx.toml pi --corner tt,fast --samples 0 -j 2`): 0.66 LSB and
+11.6 degrees at fast, against 0.31 LSB and 5.1 degrees at tt.
 
-Before these, variants of the single-path design were run at slow and fast_hot the same way. A
-22 fF MIM capacitor on the mix node gave 0.64 and 0.50 LSB, a 44 fF one 0.91 and 0.49 LSB, and a 6.5 um
-line resistor 0.49 and 0.50 LSB. A unit PMOS of 0.6 um in place of 0.8 um gave 0.30 LSB at slow but
-0.65 LSB at fast_hot. No variant met 0.5 LSB at both corners, and the INL target of 8 degrees is not
-met at fast or fast_hot by any design tried.
+Slowing the bank lines straightens the steps at fast_hot and bends them the other way at slow. In
+copies of `pi.sp` run on bench clocks (`build/pi_helper/variants`), a line resistor of 1.5 times the
+length gave 0.45 LSB and 10.8 degrees at fast_hot but 0.55 LSB and 6.9 degrees at slow, and twice the
+length gave 0.42 LSB and 8.8 degrees at fast_hot. Neither met 0.5 LSB at both corners, so `pi.sp` is
+unchanged. Lengths between these, and a larger mix node, were not tried.
