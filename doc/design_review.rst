@@ -59,9 +59,9 @@ means the part that carries the fix does not exist yet, and the case stands in `
      - medium
      - Duty of 50 +-0.5 % in the clock receiver, sampler phase error over the 64 codes of 10 ps or less.
      - Lane bench prints ``clk_duty_pct``; ``make pi-spread`` (``doc/pi_spread.md``, schematic, clk_rx in
-       front) gives a ck-to-ckb spacing of 500.00 ps with 0.14 ps of spread over the 64 codes at slow,
-       and 0.99 ps of data-to-edge spread. The ``pi`` bench prints ``spacing_error_ps`` per mismatch
-       sample (up to 22 ps at slow, listed as ``pi_linearity``).
+       front) gives 15.2 ps (tt) and 9.3 ps (slow) of spread in the ck-to-ckb spacing over the 64 codes,
+       and 3.6 and 4.7 ps of data-to-edge spread. The spacing itself is 477 ps at tt and 453 ps at slow
+       against 500 (listed as ``pi_duty``). The ``pi`` bench prints ``spacing_error_ps``.
    * - R8
      - Calibration that ties only the slicer inputs to vcm never trims the CTLE's own offset.
      - medium

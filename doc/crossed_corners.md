@@ -190,11 +190,11 @@ The slicer misses its resolution time at slow and slow_cold, and its trim range 
 trim folds back at the +-31/32 step at every corner (`slicer_tcq`, `slicer_trim` in
 `signoff/pending`). fast_hot, ss_bcs and ff_wcs were not run for the slicer.
 
-## Interpolator with two mixing paths
+## Interpolator with two mixing paths (not adopted)
 
-The interpolator was rebuilt with two mixing paths on opposite phases after the table above was made,
-so its rows there describe the earlier design. `benches/pi.py` was run by hand on bench clocks at each
-corner and crossing (schematic, no mismatch, 10 ps largest step):
+An interpolator with two mixing paths on opposite phases was tried to set the ck-to-ckb spacing to
+500 ps. `benches/pi.py` ran it by hand on bench clocks at each corner and crossing (schematic, no
+mismatch, 10 ps largest step):
 
 | corner | ck-to-ckb spacing (ps) | ck/ckb skew (ps) | DNL (LSB) | INL (deg) | power (mW) |
 |---|---|---|---|---|---|
@@ -205,7 +205,6 @@ corner and crossing (schematic, no mismatch, 10 ps largest step):
 | ss_bcs | 499.89 to 500.11 | 3.67 | 0.39 | 4.51 | 1.08 |
 | ff_wcs | 499.93 to 500.07 | 1.04 | 0.33 | 6.78 | 1.58 |
 
-No code reverses at any corner, and `pi_random.sp` runs 8 of 8 windows at tt and slow_cold. The DNL
-now holds 0.5 LSB at fast_hot, where the earlier design gave 0.61, but it is 0.51 at slow, and the INL
-exceeds the 8 deg target at fast and fast_hot (the locked row is 16 deg at slow). Both are listed as
-`pi_linearity`.
+It made the whole lane's operating point fail at tt (`doc/design_failures.md`), so the single-path
+interpolator of the table above stays, with its DNL of 0.61 LSB at fast_hot (`crossed_fast_hot_pi_dnl`)
+and its 45 % duty at slow (`pi_duty`).

@@ -165,12 +165,8 @@ setting, and the log says so.
 
 **Noise source breakpoints.** A `trrandom` hold of 5 ps put a breakpoint every 5 ps, and the noise transient ran at 13 s a nanosecond. Fix: a 20 ps hold (2.4 dB down at 20 GHz), 4 s a nanosecond.
 
-**Interpolator duty from unequal mix edges.** ck took its fall from the rising mix edge, so it was high for 477 ps at tt and 453 ps at slow, and the odd-bit samplers sat up to 47 ps early. Fix: a second mixing path on the opposite phases, with ck rising on one path's falling mix edge and falling on the other's (500.0 ps at every corner without mismatch).
+**Interpolator duty from unequal mix edges.** ck takes its fall from the rising mix edge, so it is high for 477 ps at tt and 453 ps at slow, and the odd-bit samplers sit up to 47 ps early. A second mixing path on the opposite phases, with ck rising on one path's falling mix edge and falling on the other's, gave 500.0 ps at every corner without mismatch on bench clocks (three recorded attempts in the interpolator's own runs: DNL 0.51 LSB at slow, INL 9.4 and 11.9 deg at fast and fast_hot, spacing 478.9 to 522.2 ps over 10 mismatch samples from its small unit devices, 1.30 mW at tt). In the whole lane, though, its split output drivers and cross-coupled keepers sit at mid-rail at the operating point, where the clocks rest at their common mode, and gmin stepping failed at tt under every solver setting; source stepping reached an operating point only after singular-matrix warnings. Not adopted: the single-path interpolator stays, and its duty is listed as `pi_duty`. A later two-path design needs an operating point that the lane's stepping reaches cleanly, for example a defined output state while the clocks rest.
 
-**Output skew after splitting the drivers.** One inverter drove half the gate that the other drove, so ckdb fell 6.6 ps before ckd rose at slow. Fix: that inverter at 0.7/1.4 um (3.9 ps at slow, 1.1 ps at fast).
-
-**Bank-line speed trades slow against fast_hot DNL.** A 1.5x line with 1.5x units gave 0.40 LSB at fast_hot but 0.65 at slow, and a 22 fF mix capacitor gave 0.64 at slow. Not fixed: a 6.5 um line gives 0.51 at slow and 0.48 at fast_hot (listed as `pi_linearity`).
-
-**Mismatch between the two mixing paths spreads the spacing.** Over the 10 samples at slow the ck-to-ckb spacing ranges from 478.9 to 522.2 ps, because the unit devices are small (0.4 x 0.13 um). Not fixed; larger units are the next step.
+**Output skew after splitting the drivers.** In the two-path design one inverter drove half the gate that the other drove, so ckdb fell 6.6 ps before ckd rose at slow. An inverter at 0.7/1.4 um brought it to 3.9 ps.
 
 **`pi_random.sp` stopped too early for slow_cold.** The last window's second rising edge came after the end of the run, so its measure failed. Fix: run to 25.5 ns.
