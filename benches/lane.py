@@ -275,8 +275,10 @@ class Lane:
 # The whole lane's operating point is fragile. Under the sparse solver it failed gmin and source stepping
 # at tt in signoff's netlist order. Under KLU the first direct Newton solve meets a singular matrix at
 # fast, at the PSP model's internal noise node of a deserialiser device, and only gmin stepping recovers;
-# noopiter goes straight to gmin stepping, which converged at all three corners. Each run tries these
-# settings in turn, at most three times, and says which one converged.
+# noopiter goes straight to gmin stepping, which converged at all three corners. With the 7-bit slicer
+# gmin stepping fails at fast and source stepping converges, after singular-matrix warnings at the PSP
+# noise nodes on the way, which catrx.spice.log_failed accepts once a stepping completes. Each run tries
+# these settings in turn, at most three times, and says which one converged.
 SOLVER_TRIES = [".option klu noopiter", ".option klu", "* sparse solver"]
 SOLVER_FAILURES = ("operating point could not be simulated", "singular matrix")
 

@@ -66,6 +66,23 @@ def spiceinit():
     ])
 
 
+FAILURE = re.compile(r"^\s*(Error|error):|simulation\(s\) aborted|Timestep too small", re.MULTILINE)
+SINGULAR = re.compile(r"singular matrix")
+STEPPING_DONE = re.compile(r"stepping completed")
+
+
+def log_failed(text, returncode=0):
+    """Whether an ngspice log shows a failed run.
+
+    A singular matrix counts only when no gmin or source stepping completed in the run. Stepping meets
+    singular matrices at the PSP models' noise nodes on its way and recovers from them; ngspice writes
+    its notes and warnings on two streams, so their order in the log says nothing.
+    """
+    if returncode != 0 or FAILURE.search(text):
+        return True
+    return bool(SINGULAR.search(text)) and not STEPPING_DONE.search(text)
+
+
 def run(deck, workdir, name="run"):
     """Write deck into workdir and run ngspice in batch mode there.
 
@@ -81,10 +98,7 @@ def run(deck, workdir, name="run"):
         proc = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
                               stdout=log, stderr=subprocess.STDOUT)
     text = log_path.read_text(errors="replace")
-    failed = proc.returncode != 0 or re.search(
-        r"^\s*(Error|error):|simulation\(s\) aborted|Timestep too small|singular matrix",
-        text, re.MULTILINE)
-    if failed:
+    if log_failed(text, proc.returncode):
         tail = "\n".join(text.splitlines()[-30:])
         raise RuntimeError(f"ngspice failed in {workdir} ({name}):\n{tail}")
     return text
