@@ -170,7 +170,7 @@ ctle_hf half of L8) belongs to the next step of the plan, and those rows say so.
      - medium
      - ``pi`` bench on bench clocks at 3 CPU minutes a sample or less, faults on short benches,
        ``.ci/run`` under 60 minutes.
-     - ``pi`` bench takes 90 to 116 CPU s a sample; the faults run the ``logic``, ``model`` and
+     - ``pi`` bench takes 55 to 62 CPU s a sample at slow; the faults run the ``logic``, ``model`` and
        ``slicer`` benches; ``.ci/run`` prints its time.
    * - L7
      - ctle_hf's input is 115 to 156 fF a side against 100 fF, and its DC-path cal switch is about 70 ps
