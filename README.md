@@ -3,75 +3,148 @@
 catrx is a 2 Gb/s NRZ receiver lane, from the pad to a 16-bit word, in IHP SG13G2 1.2 V CMOS
 (sg13_lv, rppd, cap_cmim). It is product IP for board and package teams that link accelerator chips
 across a board. The lane equalises a 14 dB channel with an inverter-based three-stage CTLE, samples
-at half rate with StrongARM slicers clocked by CMOS phase interpolators, and deserialises to 8-bit
-half words at 250 MHz. The training and CDR logic, the link model and the IBIS and IBIS-AMI views are
-not built yet (see [Open items](#open-items)).
+at half rate with four latched slicers clocked by CMOS phase interpolators, and deserialises to 8-bit
+half words at 250 MHz. SystemVerilog logic on the 125 MHz word clock trains the lane (offset
+calibration, CTLE code search by interpolator margin scan) and closes the CDR loop. A bit-by-bit
+Python link model, built at each corner from that corner's ngspice runs, is what the logic trains on.
+The IBIS and IBIS-AMI views are not built yet (see [Open items](#open-items)).
 
 ```
  bench TX 800 mVppd, 50 ohm/side, PRBS7 -> 100 nF couplings, package stubs, stripline (14 dB at 1 GHz)
    RXP/RXN -> rx_pad (ESD, 200 fF) -> rx_term (2 x 50 ohm, vcm replica)
            -> ctle_hf (boost, 16 codes, cal) -> ctle_mf (mid-band shelf) -> ctle_buf    [vinp/vinn]
-           -> slicer x4 (D0 ckd, E0 cke, D1 ckdb, E1 ckeb, 6-bit trim each)
+           -> slicer x4 (D0 ckd, E0 cke, D1 ckdb, E1 ckeb, 7-bit trim each)
            -> deser (retime, 1:4 per stream) -> dout[7:0], eout[7:0], clk250
- CKI/CKQ 1 GHz -> clk_rx (4 CMOS phases) -> pi x2 (data, edge = data + 16 codes)
+           -> rx_logic (8:16, phase detector, PI loop, PRBS7 check, sequencer, registers)
+              -> CTLE code, cal, trims, interpolator lines; word[15:0] at clk125
+ CKI/CKQ 1 GHz -> clk_rx (4 CMOS phases) -> pi x2 (data = loop + offset, edge = loop + 16 codes)
  IBIAS 50 uA -> bias_gen -> CTLE common-mode loops
 ```
 
 ## Results
 
-Every figure below is from a transistor schematic in ngspice 45 (tag: schematic). None is extracted
-yet, and none comes from a model. The run that made each figure is named beside it.
+Each figure is tagged by what made it: schematic (transistor netlists in ngspice 45), model (the link
+model built from the same corner's ngspice runs) or RTL (the logic in Icarus). None is extracted yet,
+because the boost stage is not drawn. Every figure comes from `signoff run signoff/catrx.toml` inside
+`.ci/run` on a clean clone of commit faad921, through the bench named in the last column. Blank cells
+are corners where signoff does not run that row. In that run the specification's items ended 19 of 27
+passed (1388 s), every miss on the pending list (SIGNOFF OPEN).
 
-| figure | tt | slow | fast | limit | run |
+| figure | tt | slow | fast | limit | run, tag |
 |---|---|---|---|---|---|
-| bit errors, PRBS7 through the 14 dB channel | 0 | 0 | 0 | 0 | `lane` |
-| bits compared after 64 warm-up UI | 136 | 136 | 136 | >= 127 | `lane` |
-| eye height at the slicer inputs (mVppd) | 587 | 378 | 710 | >= 70 at slow | `lane` |
-| eye width at the slicer inputs (UI) | 0.94 | 0.84 | 0.97 | >= 0.40 at slow | `lane` |
-| receiver energy (pJ/bit) | 3.26 | 2.40 | 4.83 | <= 15 at tt | `lane` |
-| mean differential at the slicer inputs (mV) | 2.8 | 2.8 | 2.7 | | `lane` |
-| clock duty of clk_rx (%) | 50.12 | 50.11 | 50.34 | 50 +-0.5 | `lane` |
-| CTLE peaking, lowest code (dB) | 6.0 | 2.4 | 8.5 | <= 4 at slow | `ctle` |
-| CTLE peaking, highest monotonic code (dB) | 17.0 | 13.5 | 19.1 | >= 12 at slow | `ctle` |
-| CTLE monotonic codes | 16 | 16 | 16 | >= 8 at slow | `ctle` |
-| CTLE gain at 1 GHz, lowest over the codes (dB) | 11.8 | 7.6 | 14.0 | >= 6 (plan) | `ctle` |
-| differential return loss, 10 MHz to 1 GHz (dB) | -15.5 | -13.9 | -17.5 | <= -10 | `rl` |
+| bit errors, PRBS7 through the 14 dB channel, logic's codes | 0 | 0 | 0 | 0 | `lane`, schematic |
+| bits compared after 64 warm-up UI | 128 | 136 | 136 | >= 127 | `lane`, schematic |
+| eye height at the slicer inputs (mVppd) | 586 | 375 | 693 | >= 70 at slow | `lane`, schematic |
+| eye width at the slicer inputs (UI) | 0.94 | 0.84 | 0.97 | >= 0.40 at slow | `lane`, schematic |
+| receiver energy (pJ/bit) | 3.32 | 2.42 | 4.79 | <= 15 at tt | `lane`, schematic |
+| mean differential at the slicer inputs (mV) | 2.8 | 2.6 | 2.7 |  | `lane`, schematic |
+| clock duty of clk_rx (%) | 50.14 | 50.17 | 50.32 | 50 +-0.5 | `lane`, schematic |
+| CTLE code the logic found | 0 | 0 | 0 | 4 to 11 (plan) | `lane`, model and RTL |
+| data interpolator code the logic found | 60 | 49 | 3 |  | `lane`, model and RTL |
+| model eye height on the same codes (mVppd) | 582 | 361 | 766 |  | `lane`, model |
+| model eye against the transistor lane (%) | 0.6 | 3.8 | 10.5 | <= 20 | `lane`, model and schematic |
+| JTOL at 2 MHz, 200 ppm, 1e6 bits a point (UIpp) | 0.70 | 0.56 | 0.69 | >= 0.3 (0.5 stretch) | `model`, model |
+| loop dither at 200 ppm, no SJ (codes pp) | 4.1 | 3.7 | 5.7 | +-2.5 codes (plan) | `model`, model |
+| slicer trim LSB measured for the model (mV) | 1.83 | 1.68 | 1.89 | <= 2 (plan) | `model`, schematic |
+| differential return loss, 10 MHz to 1 GHz (dB) | -15.5 | -13.9 | -17.5 | <= -10 | `rl`, schematic |
+| slicer offset after trim, worst of 30 samples (mV) | 4.5 | 3.5 | 4.5 | <= 12 | `slicer`, schematic |
+| slicer offset before trim, sigma of 30 samples (mV) | 10.2 | 10.2 | 10.4 | printed | `slicer`, schematic |
+| interpolator codes per period, slow, nominal and 10 samples | | 64 to 64 | | 64 | `pi`, schematic |
+| interpolator reversals, slow, worst | | 0 | | 0 | `pi`, schematic |
+| interpolator INL, slow, worst (deg) | | 9.7 | | <= 16 | `pi`, schematic |
+| CTLE peaking, lowest code (dB) | | 2.4 | | <= 4 at slow | `ctle`, schematic |
+| CTLE peaking, highest monotonic code (dB) | | 13.5 | | >= 12 at slow | `ctle`, schematic |
+| CTLE monotonic codes | | 16 | | >= 8 at slow | `ctle`, schematic |
+| cocotb tests of the logic: failed / run | 0 / 15 | | | 0 / >= 8 | `logic`, RTL |
+| output bits unknown after reset, Icarus | 0 | | | 0 | `logic`, RTL |
 
-The `lane` figures come from `signoff run signoff/catrx.toml` inside `.ci/run` on a clean clone of
-commit dcf0e43 (bench `lane`, all three corners, with the solver settings now in the bench). The tt and
-slow figures equal those of the earlier standalone runs of `python3 benches/lane.py`, which drew the
-eye plots in `doc/`. The `rl` figures and the `ctle` figures at slow come from the same run. Signoff
-runs the peaking rows at slow alone, so the `ctle` figures at tt and fast come from
-`signoff sim signoff/catrx.toml ctle --corner C`. The locked rows judge the eye and peaking at the slow corner on extracted
-netlists; these figures are schematic, because the boost stage is not drawn yet. Until the training
-logic exists, the lane picks its CTLE code by an AC scan of the channel and front end and its
-interpolator code by two clock-path runs, and it prints so. A 127-bit run shows no low error rate, and
-ngspice's devices carry no noise in transient.
+The CTLE and interpolator codes are those that `rx_logic` found when it was trained in Icarus on the
+model of the same corner; the lane then ran on them. A 127-bit run shows no low error rate, and
+ngspice's devices carry no noise in transient. The JTOL figure is therefore an estimate, with the noise
+that the model states: CTLE output noise of 2.0 to 2.1 mV rms from `.noise`, slicer noise of 0.3 to
+0.4 mV rms (an estimate from the input pair's integrated gm), and random jitter of 0.39 ps rms from the
+clock path (`doc/clock_jitter.md`) on top of the transmitter's 1 ps.
 
 ![Eye at the slicer inputs, tt](doc/eye_tt.png)
 
-## Using the lane
+The eye plot is from an earlier run of `python3 benches/lane.py` at tt on the bench's own scan codes
+(schematic), before the logic existed; the CTLE code was 0 then as it is now.
 
-Two commands do all the set-up on a fresh machine with the kit and the tools of this project's
-machine image (ngspice 45, `signoff`, the IHP SG13G2 PDK under `$PDK_ROOT`):
+## Training the lane by hand
 
-- `make lane` builds a Python environment in `.venv`, runs the transistor lane at the typical corner
-  and writes its eye plot to `doc/eye_tt.png`. `make lane CORNER=slow` runs another corner.
-- `make test` runs what CI runs: the unit tests, then `signoff run` on every configuration in
-  `signoff/`, then prints `signoff/pending`.
+`make lane` builds a Python environment in `.venv`, then does what the sign-off `lane` bench does at
+one corner (`CORNER=tt` unless you give another):
+
+1. It measures the blocks at the corner in ngspice (the front end's response for the 16 CTLE codes
+   with the channel, ctle_buf's large-signal transfer, the CTLE's output noise, the slicer's trim
+   steps, noise and kickback, and the interpolator's delay for the 64 codes), and writes the model's
+   tables to `build/lane/ch14-CORNER/model/`.
+2. It trains `rx_logic` in Icarus on the link model built from those tables, from reset to RUN, and
+   prints the CTLE code, the four trims and the interpolator lines that the logic found. The WAIT
+   state is cut to 16 words through its register, because the model's couplings start charged.
+3. It runs the corner's whole transistor lane on those codes, compares the deserialised bits with
+   those sent, and writes the eye plot to `doc/eye_CORNER.png`.
+
+`make model CORNER=slow` stops after the training and runs the JTOL search on the model.
+`python3 logic/train.py TABLES.npz` trains the logic on any saved table set, and
+`python3 model/jtol.py TABLES.npz` runs the JTOL search alone. `make lane-scan` runs the lane on codes
+that the bench picks by its own AC and clock-path scan, without the logic.
+
+`make test` runs what CI runs: the unit tests, the logic's lint (Yosys with `read_slang` and Verilator,
+no warning allowed), `signoff run` on every configuration in `signoff/`, then it prints
+`signoff/pending`.
+
+## Registers
+
+The register bus of `rx_logic` is synchronous to `clk125_o`. A write takes `reg_addr_i`,
+`reg_wdata_i` and `reg_we_i` on a clk125 rising edge, and `reg_rdata_o` shows the register addressed
+at the previous rising edge. Wait four clk125 edges after reset before the first write. The sequence,
+its state timing and the status bits are described in `logic/README.md`.
+
+| address | name | bits | reset | access | meaning |
+|---|---|---|---|---|---|
+| 0x00 | ID | 15:0 | 0xca01 | RO | block identifier |
+| 0x01 | CTRL | 0 | 0 | W1 | `RESTART` (reads 0) |
+| | | 1 | 0 | RW | `CTLE_FIXED_EN`, skip the CTLE search |
+| | | 2 | 0 | RW | `TRIM_FIXED_EN`, skip offset calibration |
+| | | 3 | 0 | RW | `LOOP_FREEZE` |
+| | | 4 | 0 | RW | `PHASE_OVERRIDE_EN` |
+| | | 5 | 0 | RW | `OFFSET_OVERRIDE_EN` |
+| 0x02 | CTLE_FIXED | 3:0 | 0 | RW | CTLE code for the first calibration and for `CTLE_FIXED_EN` |
+| 0x03 | LOOP_GAIN | 1:0 | 2 | RW | KP_SHIFT, Kp = 2^-KP_SHIFT codes (0 to 2) |
+| | | 11:8 | 9 | RW | KI_SHIFT, Ki = 2^-KI_SHIFT codes a word (6 to 12) |
+| 0x04 | PHASE_OVERRIDE | 5:0 | 0 | RW | loop code while `PHASE_OVERRIDE_EN` is set |
+| 0x05 | OFFSET_OVERRIDE | 5:0 | 0 | RW | data offset (two's complement) while `OFFSET_OVERRIDE_EN` is set |
+| 0x06 | WAIT_LENGTH | 15:0 | 7813 | RW | wait before offset calibration, in units of 16 words (1.000 ms at reset) |
+| 0x07 | SCAN_DWELL | 15:0 | 64 | RW | words counted at each margin-scan offset |
+| 0x08 | LOCK_TIMEOUT | 15:0 | 4096 | RW | words allowed for lock, per code in the search and in CDR_LOCK |
+| 0x09 | FLAGS | 5:0 | 0 | RO | `CAL_RANGE`, `CAL_TIMEOUT`, `SEARCH_FAIL`, `SEARCH_TIMEOUT`, `LOCK_TIMEOUT`, `LOCK_LOST` |
+| | | 11:8 | 0 | RO | slicers beyond trim range (D0, D1, E0, E1) |
+| 0x0a | STATUS | 5:0 | 0 | RO | state, PRBS lock, loop settled, CTLE cal mode |
+| 0x0b | ERROR_COUNT | 15:0 | 0 | RO | saturating PRBS mismatch count, any write clears |
+| 0x0c | PHASE_CODE | 5:0 | 0 | RO | recovered loop code |
+| 0x0d | FREQUENCY | 15:0 | 0 | RO | loop frequency term, 12 fraction bits |
+| 0x0e | CTLE_CODE | 3:0 | 0 | RO | CTLE code in use |
+| 0x0f | MARGIN | 4:0, 13:8 | 0 | RO | error-free span at the chosen code and its centre |
+| 0x10 to 0x13 | TRIM_FIXED_D0 to E1 | 6:0 | 0 | RW | trims for `TRIM_FIXED_EN`, sign-magnitude |
+| 0x14 to 0x17 | TRIM_D0 to E1 | 6:0 | 0 | RO | trims in use, sign-magnitude |
+| 0x18 | DATA_OFFSET | 5:0 | 0 | RO | data offset in use |
+| 0x20 to 0x2f | SPAN_0 to SPAN_15 | 4:0 | 0 | RO | error-free span found at each CTLE code |
+
+## Other make targets
 
 `make crossed-corners` runs each block's shortest unit testbench at tt and at four crossings of the
 specified supply, temperature and passive ranges that the locked corners leave out, and writes a table
-to `build/crossed/`. The last run is recorded in `doc/crossed_corners.md`. At mos_ss, 1.14 V and
--40 C the CTLE stops equalising, and at mos_ff, 1.14 V and 125 C the interpolator's DNL exceeds its
-budget. Both are listed in `signoff/pending`.
+to `build/crossed/`. The last run is recorded in `doc/crossed_corners.md`.
 
-`make lane-stand-ins` runs the same lane with every block replaced by its behavioural stand-in from
-`benches/stand_ins/`. Stand-ins are never used by `signoff`.
+`make pi-spread` prints the spread of the interpolators' ck-to-ckb and data-to-edge spacing over the
+64 codes with clk_rx in front (`doc/pi_spread.md`), and `make clock-jitter` measures the random jitter
+that clk_rx and the interpolator add, from seeded noise sources (`doc/clock_jitter.md`).
 
-`make lane-swaps` starts from that lane and swaps the stand-ins for the transistor blocks one at a
-time, rerunning the lane after each swap. Its last run at tt, all eleven steps with no bit error, is
-in `doc/lane_bringup.md`.
+`make lane-stand-ins` runs the lane with every block replaced by its behavioural stand-in from
+`benches/stand_ins/`, and `make lane-swaps` swaps the stand-ins for the transistor blocks one at a
+time (`doc/lane_bringup.md`). Both take the bench's own scan codes. Stand-ins are never used by
+`signoff`.
 
 ## Sign-off
 
@@ -80,6 +153,23 @@ specification's locked limits (`signoff/catrx.limits.toml`) through the benches 
 `signoff/catrx.toml` lists. Only a run whose last line reads `SIGNOFF PASS` is signed off. A run that
 ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, each with its reason.
 
+| bench | what it runs | corners |
+|---|---|---|
+| `lane` | model tables, training in Icarus, then the transistor lane on the logic's codes | tt, slow, fast |
+| `model` | model tables, training in Icarus, then JTOL and loop dither on the model | tt, slow, fast |
+| `logic` | the cocotb bench of `rx_logic` around the link model and the Icarus reset test | none |
+| `slicer` | untrimmed and trimmed offset of one slicer, 30 fixed-seed mismatch samples | tt, slow, fast |
+| `pi` | the 64 interpolator codes on bench clocks, 10 mismatch samples | slow |
+| `ctle` | whole-CTLE peaking per code | slow |
+| `rl` | differential return loss with pad, ESD, termination and CTLE input | tt, slow, fast |
+
+Each planted fault is a patch that signoff applies to a copy of the project, whose first lines say
+that it is a deliberate test bug. `tests/faults/cdr_sign.patch` inverts the loop's vote and must fail
+`logic_failures`. `tests/faults/ctle_buf_load.patch` draws ctle_buf's load gate resistors a hundred
+times too long and must fail `jtol` on the `model` bench. `tests/faults/slicer_trim_sign.patch`
+feeds every trim cell its sign pair in the wrong order and must fail `offset_trimmed` on the `slicer`
+bench. No fault reruns the lane. The layout fault comes with the drawn boost stage.
+
 ## Repository
 
 | folder | contents |
@@ -87,20 +177,25 @@ ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, each w
 | `blocks/` | one SPICE subcircuit per leaf block, with the reason for each size beside the device |
 | `blocks/levels/` | `ctle`, `rx_afe`, `rx_clk` and `rx_lane`, which only connect leaves |
 | `channel/` | `stripline.py`, which writes the channel netlists `ch14.sp` and `ch17.sp` (generated) |
-| `benches/` | signoff benches (`lane.py`, `ctle.sp`, `rl.sp`), unit decks in `unit/`, stand-ins in `stand_ins/` |
-| `catrx/` | measurement code (eye, bits, energy, PRBS, pulse check) and ngspice helpers |
+| `logic/` | `rtl/` (SystemVerilog), `tests/` (cocotb bench, reset testbench), `train.py`, register table |
+| `model/` | the link model: block measurement, tables, bit-by-bit link, eye and JTOL |
+| `benches/` | signoff benches (`lane.py`, `logic.py`, `pi.py`, `slicer.sp`, `ctle.sp`, `rl.sp`), unit decks in `unit/`, stand-ins in `stand_ins/` |
+| `catrx/` | measurement code (eye, bits, energy, PRBS, pulse check, interpolator sweep), bench conditions and ngspice helpers |
+| `tools/` | crossed corners, interpolator spread, clock jitter, `ngrun` |
 | `tests/` | unit tests and the planted faults in `faults/` |
-| `doc/` | design review, design failures, plots |
+| `doc/` | design review, design failures, records of the longer runs, plots |
 
 ## Open items
 
 `signoff/pending` lists every row and part of the specification that is not met or not built yet,
-with its reason, and CI prints it. In short: the training and CDR logic, the link model, the IBIS and
-IBIS-AMI views, the drawn boost stage, the logic's flow, the datasheet, the slicer-offset and
-interpolator benches, and three of the four planted faults are not built yet. The fourth fault
-(`tests/faults/slicer_polarity.patch`, the odd-bit data slicer wired with its inputs swapped) must fail
-the typical-corner PRBS row.
+with its reason, and CI prints it. In short: the IBIS and IBIS-AMI views, the drawn boost stage, the
+logic's flow, the datasheet and the 17 dB lane bench are not built yet. The CTLE starves at mos_ss,
+1.14 V and -40 C, and its boost sits too low in frequency, so the logic trains to code 0 or 1 instead
+of 4 to 11. The slicer is still a double-tail latch, because three recorded StrongARM attempts missed,
+and it misses its 300 ps resolution time at slow. Its 7-bit trim folds back at the +-31/32 step
+and spans only +-35 mV at slow_cold. The interpolator's output is high for 45 % of the period at slow,
+and its DNL misses 0.5 LSB at the fast corners. Every locked row of both blocks is met.
 
-Design notes live in `doc/`: `design_review.rst` (the review's failing cases and what covers them),
+Design notes live in `doc/`: `design_review.rst` (the reviews' failing cases and what covers them),
 `design_failures.md` (what did not work while the lane was built, with cause and fix) and
 `channel.png` (the channel's loss and pulse response).
