@@ -1,47 +1,74 @@
 * ctle_buf slicer driver
+
+* gate level shifter
+* xn = x + I_s R_s for the NMOS gates, xp = x - I_s R_s for the PMOS gates. Source and sink carry the
+* same mirrored current, so the signal node x sees no net DC current.
+.subckt ctle_buf_shift x xn xp biasp biasn vdd vss rlen=38u cn=7.5u cp=10.6u
+* 4u/2u: 1:1 with the shift bias diode; the area keeps the shift mismatch between the two input
+* shifters near 3 % sigma by the kit's mismatch figures, about 4 mV of input offset at slow_cold
+xsrc xn biasp vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrn xn x vss rppd w=0.5u l={rlen}
+xcn xn x cap_cmim w={cn} l={cn}
+xrp x xp vss rppd w=0.5u l={rlen}
+xcp x xp cap_cmim w={cp} l={cp}
+* 2u/2u: 1:1 with the shift bias diode
+xsnk xp biasn vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+.ends ctle_buf_shift
+
 .subckt ctle_buf inp inn outp outn vcm ibn vdd vss
 
-* source switches, held on
-* 14u: about 12 mV drop at 290 uA
-xswn srcn vdd vss vss sg13_lv_nmos w=14u l=0.13u ng=7 ad=2.96p as=2.96p pd=18.96u ps=18.96u
-* 28u: twice the nmos switch, about 17 mV drop
-xswp srcp vss vdd vdd sg13_lv_pmos w=28u l=0.13u ng=7 ad=5.92p as=5.92p pd=34.96u ps=34.96u
+* source switches, on-level from the gate-drive loop
+* 20u: about 50 mV drop at tt (von_n 0.76 to 0.79 V), 30 mV at the slow corners
+xswn srcn von_n vss vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=4.4p as=4.4p pd=28.4u ps=28.4u
+* 40u: twice the nmos switch
+xswp srcp von_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=8.8p as=8.8p pd=56.8u ps=56.8u
+
+* gate level shifters
+* Every shifter has R_s = 20 kohm and C_s about six times the gate it drives, so the gm cells,
+* loads and correction inverters share one doublet and it cancels in the gain. The gm cells'
+* shifters have twice that, because Miller capacitance adds to their gates.
+xshinp inp inp_n inp_p shift_p shift_n vdd vss ctle_buf_shift cn=9.6u cp=13.6u $ gm cell gates, 140/280 fF
+xshinn inn inn_n inn_p shift_p shift_n vdd vss ctle_buf_shift cn=9.6u cp=13.6u $ gm cell gates, 140/280 fF
+xshldp loadp loadp_n loadp_p shift_p shift_n vdd vss ctle_buf_shift cn=6.4u cp=9.1u $ active-inductor gates, 62/125 fF
+xshldn loadn loadn_n loadn_p shift_p shift_n vdd vss ctle_buf_shift cn=6.4u cp=9.1u $ active-inductor gates, 62/125 fF
+xshcm ctrl ctrl_n ctrl_p shift_p shift_n vdd vss ctle_buf_shift cn=4u cp=5.7u $ four correction gates, 24/48 fF
 
 * gm cells, crossed so that the stage does not invert differentially
-* 6.2u/12.4u: 3.1 units against 2.6 of load, -0.6 dB at DC after the output conductances
-xgmpn outp inn srcn vss sg13_lv_nmos w=6.2u l=0.13u ng=3 ad=1.488p as=1.488p pd=9.7067u ps=9.7067u
+* 5.8u/11.6u: 2.9 units against 2.6 of load, -0.3 dB at DC now that the loads sit behind the
+* same switches as the gm cells
+xgmpn outp inn_n srcn vss sg13_lv_nmos w=5.8u l=0.13u ng=3 ad=1.392p as=1.392p pd=9.17u ps=9.17u
 * pmos half of the gm cell, replica ratio 2
-xgmpp outp inn srcp vdd sg13_lv_pmos w=12.4u l=0.13u ng=3 ad=2.976p as=2.976p pd=17.9733u ps=17.9733u
-* 6.2u: matches xgmpn
-xgmnn outn inp srcn vss sg13_lv_nmos w=6.2u l=0.13u ng=3 ad=1.488p as=1.488p pd=9.7067u ps=9.7067u
-* 12.4u: matches xgmpp
-xgmnp outn inp srcp vdd sg13_lv_pmos w=12.4u l=0.13u ng=3 ad=2.976p as=2.976p pd=17.9733u ps=17.9733u
+xgmpp outp inn_p srcp vdd sg13_lv_pmos w=11.6u l=0.13u ng=3 ad=2.784p as=2.784p pd=16.91u ps=16.91u
+* 5.8u: matches xgmpn
+xgmnn outn inp_n srcn vss sg13_lv_nmos w=5.8u l=0.13u ng=3 ad=1.392p as=1.392p pd=9.17u ps=9.17u
+* 11.6u: matches xgmpp
+xgmnp outn inp_p srcp vdd sg13_lv_pmos w=11.6u l=0.13u ng=3 ad=2.784p as=2.784p pd=16.91u ps=16.91u
 
 * active-inductor loads
 * The load gates see the output through rl, so the load impedance rises above a few GHz
 * and holds the bandwidth into the slicers with 2.6 units instead of about five.
-* 5.2u/10.4u: 2.6 units, 1.7 mS at slow into 120 fF
-xldpn outp loadp vss vss sg13_lv_nmos w=5.2u l=0.13u ng=3 ad=1.248p as=1.248p pd=8.3733u ps=8.3733u
+* 5.2u/10.4u: 2.6 units into 120 fF
+xldpn outp loadp_n srcn vss sg13_lv_nmos w=5.2u l=0.13u ng=3 ad=1.248p as=1.248p pd=8.3733u ps=8.3733u
 * pmos half of the load, replica ratio 2
-xldpp outp loadp vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=3 ad=2.496p as=2.496p pd=15.3067u ps=15.3067u
+xldpp outp loadp_p srcp vdd sg13_lv_pmos w=10.4u l=0.13u ng=3 ad=2.496p as=2.496p pd=15.3067u ps=15.3067u
 * 5.2u: matches xldpn
-xldnn outn loadn vss vss sg13_lv_nmos w=5.2u l=0.13u ng=3 ad=1.248p as=1.248p pd=8.3733u ps=8.3733u
+xldnn outn loadn_n srcn vss sg13_lv_nmos w=5.2u l=0.13u ng=3 ad=1.248p as=1.248p pd=8.3733u ps=8.3733u
 * 10.4u: matches xldpp
-xldnp outn loadn vdd vdd sg13_lv_pmos w=10.4u l=0.13u ng=3 ad=2.496p as=2.496p pd=15.3067u ps=15.3067u
-* 4.5u: about 2.4 kohm, 2.8 GHz bandwidth at slow with under 0.5 dB of peaking at tt
+xldnp outn loadn_p srcp vdd sg13_lv_pmos w=10.4u l=0.13u ng=3 ad=2.496p as=2.496p pd=15.3067u ps=15.3067u
+* 4.5u: about 2.4 kohm, 3.2 to 4.6 GHz over the corners with 1.1 dB of peaking at tt
 xrlp outp loadp vss rppd w=0.5u l=4.5u
 * 4.5u: matches xrlp
 xrln outn loadn vss rppd w=0.5u l=4.5u
 
 * common-mode control inverters
 * 1u/2u: half a unit, enough reach to hold the output CM within a few mV
-xcmpn outp ctrl vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcmpn outp ctrl_n srcn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * pmos half, replica ratio 2
-xcmpp outp ctrl vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcmpp outp ctrl_p srcp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 1u: matches xcmpn
-xcmnn outn ctrl vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcmnn outn ctrl_n srcn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 2u: matches xcmpp
-xcmnp outn ctrl vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcmnp outn ctrl_p srcp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * output common-mode sense
 * 57u: about 29 kohm a side, under 2 % of gain lost
@@ -70,8 +97,103 @@ xelo error mirror vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8
 xgn ctrl error vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * pmos half, replica ratio 2
 xgp ctrl error vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 7u x 7u: 74 fF Miller capacitor, loop crossover 25 to 57 MHz with 70 to 75 deg margin
+* 7u x 7u: 74 fF Miller capacitor, loop crossover 23 to 53 MHz with 55 to 75 deg margin
 xcm ctrl error cap_cmim w=7u l=7u
+
+**** gate-drive loop (begin) ****
+* The replica's current is compared with a mirror of ibn at node sense. The loop's control u is
+* the current I_u of xdrv. I_u sets von_n through a long diode and, above the knee, the shift
+* current I_s = 0.75 I_u - I_knee. von_p follows from a replica inverter balanced at vcm.
+
+* reference, 12 uA
+* 2.4u/1u: 0.6 times ibn, the replica's share of the tt target; 20 % above the first design's
+* current, so that four real slicers and 60 fF more of route still leave 2.8 GHz at ss_bcs
+xref sense ibn vss vss sg13_lv_nmos w=2.4u l=1u ad=0.816p as=0.816p pd=5.08u ps=5.08u
+
+* replica gm cell, 1/37 of the stage's NMOS width
+* 0.65u: same length and switch density as the stage, gate shifted off vcm by its own string
+xrep rep_d rep_g rep_s vss sg13_lv_nmos w=0.65u l=0.13u ad=0.221p as=0.221p pd=2.0u ps=2.0u
+* 0.5u: 1/40 of xswn
+xreps rep_s von_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 2.6u/0.5u diode: holds rep_d near the stage's output level
+xrepl rep_d rep_d vdd vdd sg13_lv_pmos w=2.6u l=0.5u ad=0.884p as=0.884p pd=5.88u ps=5.88u
+* 2.6u/0.5u: copies the replica current into sense; the length keeps the copy within a few
+* percent while sense moves 0.3 V over the corners
+xrepm sense rep_d vdd vdd sg13_lv_pmos w=2.6u l=0.5u ad=0.884p as=0.884p pd=5.88u ps=5.88u
+* replica string without bypass capacitors, so it adds no pole to the loop
+xrsrc rep_g shift_p vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrrn rep_g vcm vss rppd w=0.5u l=38u
+xrrp vcm rep_x vss rppd w=0.5u l=38u
+xrsnk rep_x shift_n vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* loop compensation
+* 58u x 58u: 5 pF, crossover 1.3 to 4.5 MHz with at least 80 deg of margin
+xcc sense vdd cap_cmim w=58u l=58u
+
+* control current u
+* 2u/1u: I_u of about 3 to 11 uA over the corners
+xdrv von_n sense vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* nmos switch on-level
+* 0.5u/4u diode: von_n about 0.77 V at the tt value of I_u (6 to 7 uA) and 0.9 V at the slow
+* corners; it falls to 0.6 to 0.66 V where the switches limit
+xlimn von_n von_n vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* pmos switch on-level
+* A plain mirror of von_n let the nmos switches limit alone at fast and cold, and the CMFB, whose
+* devices sit behind the same switches, ran into the rail. The on-level is set instead so that a
+* replica inverter on both switches holds its output at vcm.
+* 0.65u: the replica gm cell again, with its pmos half at rep_x
+xbaln bal rep_g bal_n vss sg13_lv_nmos w=0.65u l=0.13u ad=0.221p as=0.221p pd=2.0u ps=2.0u
+xbalsn bal_n von_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 0.9u, not the 1.3u of the replica ratio: with 1.3u the stage came out nmos-heavy and the
+* correction inverters sat 0.25 V below mid-rail; 0.9u puts them within 40 mV of vcm
+xbalp bal rep_x bal_p vdd sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xbalsp bal_p von_p vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 1u/1u: 5 uA tail for the balance amplifier
+xbalt bal_tail ibn vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 2u/0.5u pair: von_p rises when the replica output sits above vcm
+xbal1 bal_m bal bal_tail vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbal2 von_p vcm bal_tail vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbal3 bal_m bal_m vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbal4 von_p bal_m vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 58u x 58u: 5 pF on von_p, balance loop crossover 0.5 to 15 MHz
+xcbal von_p vdd cap_cmim w=58u l=58u
+
+* shift current above the knee
+* 1.5u/1u: 0.75 I_u
+xdrvs shift_n sense vdd vdd sg13_lv_pmos w=1.5u l=1u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* 0.68u/1u: knee at 3.4 uA, so I_s is zero where the switches limit
+xknee shift_n ibn vss vss sg13_lv_nmos w=0.68u l=1u ad=0.231p as=0.231p pd=2.04u ps=2.04u
+* 2u/2u diode: I_s for every shifter sink
+xshn shift_n shift_n vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 2u/2u: copies I_s to the pmos side
+xshc shift_p shift_n vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 4u/2u diode: I_s for every shifter source
+xshp shift_p shift_p vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* clamp for a missing ibn
+* With ibn at zero, xref and xknee stop, so I_u and I_s fall to zero. The clamp then holds the
+* switches on with no shift, which leaves the stage at the plain trip point.
+* 0.5u/5u: about 2 uA pull-up, well under xdetn's 10 uA
+xdetp miss vss vdd vdd sg13_lv_pmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 2u/1u: half of ibn
+xdetn miss ibn vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* minimum inverter: present is high while ibn flows
+xdetin present miss vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdetip present miss vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 2u: pulls von_n up against xlimn
+xclpn von_n present vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 1u: pulls von_p down while the balance amplifier has no tail
+xclpp von_p miss vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* wire: ~100 um on-level routes to the switches
+Cw_von_n von_n vss 10f
+Cw_von_p von_p vss 10f
+* wire: ~150 um shift bias routes to five shifters
+Cw_shift_n shift_n vss 15f
+Cw_shift_p shift_p vss 15f
+**** gate-drive loop (end) ****
 
 * wire: ~600 um route to the four slicers
 Cw_outp outp vss 60f

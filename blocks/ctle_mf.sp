@@ -1,31 +1,60 @@
 * ctle_mf mid-band shelf stage
+
+* gate level shifter
+* xn = x + I_s R_s for the NMOS gates, xp = x - I_s R_s for the PMOS gates. Source and sink carry the
+* same mirrored current, so the signal node x sees no net DC current.
+.subckt ctle_mf_shift x xn xp biasp biasn vdd vss rlen=38u cn=7.5u cp=10.6u
+* 4u/2u: 1:1 with the shift bias diode; the area keeps the shift mismatch between the two input
+* shifters near 3 % sigma by the kit's mismatch figures, about 4 mV of input offset at slow_cold
+xsrc xn biasp vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrn xn x vss rppd w=0.5u l={rlen}
+xcn xn x cap_cmim w={cn} l={cn}
+xrp x xp vss rppd w=0.5u l={rlen}
+xcp x xp cap_cmim w={cp} l={cp}
+* 2u/2u: 1:1 with the shift bias diode
+xsnk xp biasn vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+.ends ctle_mf_shift
+
 .subckt ctle_mf inp inn outp outn vcm ibn vdd vss
 
-* source switches, held on
-* 10u: about 17 mV drop at 330 uA, so the gm cells stay near the replica trip point
-xswn srcn vdd vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ad=2.2p as=2.2p pd=14.2u ps=14.2u
-* 20u: twice the nmos switch, about 25 mV drop
-xswp srcp vss vdd vdd sg13_lv_pmos w=20u l=0.13u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u
+* source switches, on-level from the gate-drive loop
+* 20u: about 50 mV drop at tt (von_n 0.76 to 0.79 V), 30 mV at the slow corners
+xswn srcn von_n vss vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=4.4p as=4.4p pd=28.4u ps=28.4u
+* 40u: twice the nmos switch
+xswp srcp von_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=8.8p as=8.8p pd=56.8u ps=56.8u
+
+* gate level shifters
+* Every shifter has R_s = 20 kohm and C_s about six times the gate it drives, so the gm cells,
+* loads and correction inverters share one doublet and it cancels in the gain. The gm cells'
+* shifters have twice that, because Miller capacitance adds to their gates.
+xshinp inp inp_n inp_p shift_p shift_n vdd vss ctle_mf_shift cn=10.6u cp=15u $ gm cell gates, 168/336 fF
+xshinn inn inn_n inn_p shift_p shift_n vdd vss ctle_mf_shift cn=10.6u cp=15u $ gm cell gates, 168/336 fF
+xshldp loadp loadp_n loadp_p shift_p shift_n vdd vss ctle_mf_shift cn=5u cp=7.2u $ active-inductor gates, 38/77 fF
+xshldn loadn loadn_n loadn_p shift_p shift_n vdd vss ctle_mf_shift cn=5u cp=7.2u $ active-inductor gates, 38/77 fF
+xshshp shelfp shelfp_n shelfp_p shift_p shift_n vdd vss ctle_mf_shift cn=4u cp=5.7u $ shelf gates, 24/48 fF
+xshshn shelfn shelfn_n shelfn_p shift_p shift_n vdd vss ctle_mf_shift cn=4u cp=5.7u $ shelf gates, 24/48 fF
+xshcm ctrl ctrl_n ctrl_p shift_p shift_n vdd vss ctle_mf_shift cn=4u cp=5.7u $ four correction gates, 24/48 fF
 
 * gm cells, crossed so that the stage does not invert differentially
-* 7u/14u: 3.5 replica units against 2.5 of load, 0 dB at DC after the output conductances
-xgmpn outp inn srcn vss sg13_lv_nmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
+* 6.1u/12.2u: 3 replica units against 2.6 of load, 0 dB at DC now that the loads sit behind the
+* same switches as the gm cells
+xgmpn outp inn_n srcn vss sg13_lv_nmos w=6.1u l=0.13u ng=4 ad=1.159p as=1.617p pd=7.62u ps=11.27u
 * pmos half of the gm cell, replica ratio 2
-xgmpp outp inn srcp vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
-* 7u: matches xgmpn
-xgmnn outn inp srcn vss sg13_lv_nmos w=7u l=0.13u ng=4 ad=1.33p as=1.855p pd=8.52u ps=12.62u
-* 14u: matches xgmpp
-xgmnp outn inp srcp vdd sg13_lv_pmos w=14u l=0.13u ng=4 ad=2.66p as=3.71p pd=15.52u ps=23.12u
+xgmpp outp inn_p srcp vdd sg13_lv_pmos w=12.2u l=0.13u ng=4 ad=2.318p as=3.233p pd=13.72u ps=20.42u
+* 6.1u: matches xgmpn
+xgmnn outn inp_n srcn vss sg13_lv_nmos w=6.1u l=0.13u ng=4 ad=1.159p as=1.617p pd=7.62u ps=11.27u
+* 12.2u: matches xgmpp
+xgmnp outn inp_p srcp vdd sg13_lv_pmos w=12.2u l=0.13u ng=4 ad=2.318p as=3.233p pd=13.72u ps=20.42u
 
 * active-inductor loads
 * 3.2u/6.4u: 1.6 units, the conductance left above the shelf
-xldpn outp loadp vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.088p pd=3.96u ps=7.76u
+xldpn outp loadp_n srcn vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.088p pd=3.96u ps=7.76u
 * pmos half of the load, replica ratio 2
-xldpp outp loadp vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 ad=1.216p as=2.176p pd=7.16u ps=14.16u
+xldpp outp loadp_p srcp vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 ad=1.216p as=2.176p pd=7.16u ps=14.16u
 * 3.2u: matches xldpn
-xldnn outn loadn vss vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.088p pd=3.96u ps=7.76u
+xldnn outn loadn_n srcn vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.088p pd=3.96u ps=7.76u
 * 6.4u: matches xldpp
-xldnp outn loadn vdd vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 ad=1.216p as=2.176p pd=7.16u ps=14.16u
+xldnp outn loadn_p srcp vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 ad=1.216p as=2.176p pd=7.16u ps=14.16u
 * 7u: about 3.7 kohm, lifts the slow corner back to the shelf at 1 GHz
 xrlp outp loadp vss rppd w=0.5u l=7u
 * 7u: matches xrlp
@@ -34,14 +63,14 @@ xrln outn loadn vss rppd w=0.5u l=7u
 * shelf loads
 * The shelf inverters see their output through rf and a large gate capacitor, so they load
 * the output only below the zero near 30 MHz. Their share of the load conductance sets the shelf.
-* 1.8u/3.6u: 0.56 of the load above, a 3 dB shelf
-xshpn outp shelfp vss vss sg13_lv_nmos w=1.8u l=0.13u ad=0.612p as=0.612p pd=4.28u ps=4.28u
+* 2u/4u: 0.62 of the load above, a 3 dB shelf
+xshpn outp shelfp_n srcn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * pmos half, replica ratio 2
-xshpp outp shelfp vdd vdd sg13_lv_pmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
-* 1.8u: matches xshpn
-xshnn outn shelfn vss vss sg13_lv_nmos w=1.8u l=0.13u ad=0.612p as=0.612p pd=4.28u ps=4.28u
-* 3.6u: matches xshpp
-xshnp outn shelfn vdd vdd sg13_lv_pmos w=3.6u l=0.13u ad=1.224p as=1.224p pd=7.88u ps=7.88u
+xshpp outp shelfp_p srcp vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 2u: matches xshpn
+xshnn outn shelfn_n srcn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 4u: matches xshpp
+xshnp outn shelfn_p srcp vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 38u: about 19 kohm, large against the output so the shelf height stays a gm ratio
 xrfp outp shelfp vss rppd w=0.5u l=38u
 * 38u: matches xrfp
@@ -51,13 +80,13 @@ xcs shelfp shelfn cap_cmim w=9.3u l=9.3u
 
 * common-mode control inverters
 * 1u/2u: half a unit, enough reach to hold the output CM within a few mV
-xcmpn outp ctrl vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcmpn outp ctrl_n srcn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * pmos half, replica ratio 2
-xcmpp outp ctrl vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcmpp outp ctrl_p srcp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * 1u: matches xcmpn
-xcmnn outn ctrl vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcmnn outn ctrl_n srcn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 2u: matches xcmpp
-xcmnp outn ctrl vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xcmnp outn ctrl_p srcp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * output common-mode sense
 * 57u: about 29 kohm a side, under 2 % of gain lost
@@ -86,8 +115,102 @@ xelo error mirror vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8
 xgn ctrl error vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * pmos half, replica ratio 2
 xgp ctrl error vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 7u x 7u: 74 fF Miller capacitor, loop crossover 25 to 57 MHz with 70 to 75 deg margin
+* 7u x 7u: 74 fF Miller capacitor, loop crossover 23 to 53 MHz with 57 to 76 deg margin
 xcm ctrl error cap_cmim w=7u l=7u
+
+**** gate-drive loop (begin) ****
+* The replica's current is compared with a mirror of ibn at node sense. The loop's control u is
+* the current I_u of xdrv. I_u sets von_n through a long diode and, above the knee, the shift
+* current I_s = 0.75 I_u - I_knee. von_p follows from a replica inverter balanced at vcm.
+
+* reference, 11 uA
+* 2.2u/1u: 0.55 times ibn, the replica's share of the tt target
+xref sense ibn vss vss sg13_lv_nmos w=2.2u l=1u ad=0.748p as=0.748p pd=4.88u ps=4.88u
+
+* replica gm cell, 1/38 of the stage's NMOS width
+* 0.65u: same length and switch density as the stage, gate shifted off vcm by its own string
+xrep rep_d rep_g rep_s vss sg13_lv_nmos w=0.65u l=0.13u ad=0.221p as=0.221p pd=2.0u ps=2.0u
+* 0.5u: 1/40 of xswn
+xreps rep_s von_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 2.6u/0.5u diode: holds rep_d near the stage's output level
+xrepl rep_d rep_d vdd vdd sg13_lv_pmos w=2.6u l=0.5u ad=0.884p as=0.884p pd=5.88u ps=5.88u
+* 2.6u/0.5u: copies the replica current into sense; the length keeps the copy within a few
+* percent while sense moves 0.3 V over the corners
+xrepm sense rep_d vdd vdd sg13_lv_pmos w=2.6u l=0.5u ad=0.884p as=0.884p pd=5.88u ps=5.88u
+* replica string without bypass capacitors, so it adds no pole to the loop
+xrsrc rep_g shift_p vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrrn rep_g vcm vss rppd w=0.5u l=38u
+xrrp vcm rep_x vss rppd w=0.5u l=38u
+xrsnk rep_x shift_n vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* loop compensation
+* 58u x 58u: 5 pF, crossover 1.3 to 4.5 MHz with at least 80 deg of margin
+xcc sense vdd cap_cmim w=58u l=58u
+
+* control current u
+* 2u/1u: I_u of about 3 to 11 uA over the corners
+xdrv von_n sense vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* nmos switch on-level
+* 0.5u/4u diode: von_n about 0.77 V at the tt value of I_u (6 to 7 uA) and 0.9 V at the slow
+* corners; it falls to 0.6 to 0.66 V where the switches limit
+xlimn von_n von_n vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* pmos switch on-level
+* A plain mirror of von_n let the nmos switches limit alone at fast and cold, and the CMFB, whose
+* devices sit behind the same switches, ran into the rail. The on-level is set instead so that a
+* replica inverter on both switches holds its output at vcm.
+* 0.65u: the replica gm cell again, with its pmos half at rep_x
+xbaln bal rep_g bal_n vss sg13_lv_nmos w=0.65u l=0.13u ad=0.221p as=0.221p pd=2.0u ps=2.0u
+xbalsn bal_n von_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 0.9u, not the 1.3u of the replica ratio: with 1.3u the stage came out nmos-heavy and the
+* correction inverters sat 0.25 V below mid-rail; 0.9u puts them within 40 mV of vcm
+xbalp bal rep_x bal_p vdd sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xbalsp bal_p von_p vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 1u/1u: 5 uA tail for the balance amplifier
+xbalt bal_tail ibn vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 2u/0.5u pair: von_p rises when the replica output sits above vcm
+xbal1 bal_m bal bal_tail vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbal2 von_p vcm bal_tail vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbal3 bal_m bal_m vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xbal4 von_p bal_m vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 58u x 58u: 5 pF on von_p, balance loop crossover 0.5 to 15 MHz
+xcbal von_p vdd cap_cmim w=58u l=58u
+
+* shift current above the knee
+* 1.5u/1u: 0.75 I_u
+xdrvs shift_n sense vdd vdd sg13_lv_pmos w=1.5u l=1u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+* 0.68u/1u: knee at 3.4 uA, so I_s is zero where the switches limit
+xknee shift_n ibn vss vss sg13_lv_nmos w=0.68u l=1u ad=0.231p as=0.231p pd=2.04u ps=2.04u
+* 2u/2u diode: I_s for every shifter sink
+xshn shift_n shift_n vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 2u/2u: copies I_s to the pmos side
+xshc shift_p shift_n vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 4u/2u diode: I_s for every shifter source
+xshp shift_p shift_p vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* clamp for a missing ibn
+* With ibn at zero, xref and xknee stop, so I_u and I_s fall to zero. The clamp then holds the
+* switches on with no shift, which leaves the stage at the plain trip point.
+* 0.5u/5u: about 2 uA pull-up, well under xdetn's 10 uA
+xdetp miss vss vdd vdd sg13_lv_pmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 2u/1u: half of ibn
+xdetn miss ibn vss vss sg13_lv_nmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* minimum inverter: present is high while ibn flows
+xdetin present miss vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdetip present miss vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 2u: pulls von_n up against xlimn
+xclpn von_n present vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 1u: pulls von_p down while the balance amplifier has no tail
+xclpp von_p miss vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* wire: ~100 um on-level routes to the switches
+Cw_von_n von_n vss 10f
+Cw_von_p von_p vss 10f
+* wire: ~150 um shift bias routes to seven shifters
+Cw_shift_n shift_n vss 15f
+Cw_shift_p shift_p vss 15f
+**** gate-drive loop (end) ****
 
 * wire: ~50 um route
 Cw_outp outp vss 5f

@@ -32,7 +32,16 @@ echo "ctle_buf: operating point"
 op
 let cm_error_mv = ((v(outp)+v(outn))/2 - v(vcm))*1000
 let power_uw = i(vmeas)*v(vdd)*1e6
-print v(vcm) cm_error_mv power_uw
+let i_stage_ua = i(vmeas)*1e6
+let shift_n_mv = (v(xbuf.inp_n) - v(inp))*1000
+let shift_p_mv = (v(inp) - v(xbuf.inp_p))*1000
+let von_n = v(xbuf.von_n)
+let von_p = v(xbuf.von_p)
+let src_n_mv = v(xbuf.srcn)*1000
+let src_p_mv = (v(vdd_buf) - v(xbuf.srcp))*1000
+print v(vcm) cm_error_mv power_uw i_stage_ua
+let in_dc_na = i(vinp)*1e9
+print shift_n_mv shift_p_mv von_n von_p src_n_mv src_p_mv in_dc_na
 
 echo "ctle_buf: ac sweep"
 ac dec 50 100k 20g

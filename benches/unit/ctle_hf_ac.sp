@@ -61,6 +61,14 @@ let ihf = -i(vdd)
 let iterm = -i(vddt)
 echo "supply $&vsup V"
 print vcmv cmerr ihf iterm
+let i_stage_ua = ihf * 1e6
+let von_n_v = v(xdut.von_n)
+let von_p_v = v(xdut.von_p)
+let shift_mv = 1000 * (v(xdut.rep_g) - v(vcm))
+echo "i_stage_ua = $&i_stage_ua"
+echo "von_n_v = $&von_n_v"
+echo "von_p_v = $&von_p_v"
+echo "shift_mv = $&shift_mv"
 set supply = "$&vsup"
 
 * codes 0 to 15, raising one enable at a time

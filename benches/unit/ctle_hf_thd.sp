@@ -4,7 +4,7 @@
 .include ../../blocks/ctle_mf.sp
 .include ../../blocks/ctle_buf.sp
 
-.param amp=0.1625 freq=1meg
+.param amp=0.2 freq=1meg
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -16,7 +16,7 @@ iibbuf vddl ibbuf 20u
 * termination makes vcm
 xterm inp inn vcm vddl 0 rx_term
 
-* 650 mVppd differential at the pins, about vcm
+* 800 mVppd differential at the pins, about vcm
 vsp inp vcm dc 0 ac 0.5 sin(0 {amp} {freq})
 vsn inn vcm dc 0 ac -0.5 sin(0 {-amp} {freq})
 
@@ -62,7 +62,7 @@ let vod = v(outp) - v(outn)
 meas tran vmax max vod from=1u to=2u
 meas tran vmin min vod from=1u to=2u
 let vpp_mv = (vmax - vmin) * 1000
-let comp_db = db((vmax - vmin) / (0.65 * $gain_1m))
+let comp_db = db((vmax - vmin) / (0.8 * $gain_1m))
 fourier 1meg vod
 echo "1 MHz: output $&vpp_mv mVppd, compression $&comp_db dB against the small-signal gain"
 
@@ -75,7 +75,7 @@ let vod = v(outp) - v(outn)
 meas tran vmax max vod from=10n to=20n
 meas tran vmin min vod from=10n to=20n
 let vpp_mv = (vmax - vmin) * 1000
-let comp_db = db((vmax - vmin) / (0.65 * $gain_1g))
+let comp_db = db((vmax - vmin) / (0.8 * $gain_1g))
 fourier 1g vod
 echo "1 GHz: output $&vpp_mv mVppd, compression $&comp_db dB against the small-signal gain"
 .endc

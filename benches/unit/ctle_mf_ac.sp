@@ -33,7 +33,16 @@ echo "ctle_mf: operating point"
 op
 let cm_error_mv = ((v(mfp)+v(mfn))/2 - v(vcm))*1000
 let power_uw = i(vmeas)*v(vdd)*1e6
-print v(vcm) cm_error_mv power_uw
+let i_stage_ua = i(vmeas)*1e6
+let shift_n_mv = (v(xmf.inp_n) - v(inp))*1000
+let shift_p_mv = (v(inp) - v(xmf.inp_p))*1000
+let von_n = v(xmf.von_n)
+let von_p = v(xmf.von_p)
+let src_n_mv = v(xmf.srcn)*1000
+let src_p_mv = (v(vdd_mf) - v(xmf.srcp))*1000
+print v(vcm) cm_error_mv power_uw i_stage_ua
+let in_dc_na = i(vinp)*1e9
+print shift_n_mv shift_p_mv von_n von_p src_n_mv src_p_mv in_dc_na
 
 echo "ctle_mf: ac sweep"
 ac dec 50 100k 10g

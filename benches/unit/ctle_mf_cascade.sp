@@ -37,9 +37,11 @@ let mf_uw = i(vmmf)*v(vdd)*1e6
 let buf_uw = i(vmbuf)*v(vdd)*1e6
 let bias_uw = i(vmbias)*v(vdd)*1e6
 let total_uw = mf_uw + buf_uw + bias_uw
+let mf_i_ua = i(vmmf)*1e6
+let buf_i_ua = i(vmbuf)*1e6
 let out_cm_error_mv = ((v(outp)+v(outn))/2 - v(vcm))*1000
 let out_offset_mv = (v(outp)-v(outn))*1000
-print mf_uw buf_uw bias_uw total_uw out_cm_error_mv out_offset_mv
+print mf_uw buf_uw bias_uw total_uw mf_i_ua buf_i_ua out_cm_error_mv out_offset_mv
 
 echo "cascade: ac sweep"
 ac dec 50 100k 20g
