@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 
 include logic/logic.mk
 
-.PHONY: all venv channel stand-ins model lane lane-scan lane17 lane-stand-ins lane-swaps unit signoff test clean
+.PHONY: all venv channel stand-ins model lane lane-scan lane17 lane-stand-ins lane-swaps unit signoff test clean layout
 
 all: test
 
@@ -41,7 +41,7 @@ lane-stand-ins: venv
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \
@@ -64,10 +64,12 @@ lane17: venv
 lane-swaps: venv
 	$(PYTHON) benches/swap_sequence.py --corner $(CORNER)
 
-# unit decks at tt and at the crossed corners of catrx/spice.py, table in build/crossed/table.md
+# unit decks at tt and the crossed corners of catrx/spice.py, and the trained lane at slow_cold and
+# fast_hot, table in build/crossed/table.md; CROSSED_FLAGS=--no-lane skips the lanes
+CROSSED_FLAGS ?=
 .PHONY: crossed-corners
 crossed-corners: venv
-	$(PYTHON) tools/crossed_corners
+	$(PYTHON) tools/crossed_corners $(CROSSED_FLAGS)
 
 # interpolator spacing over the 64 codes with clk_rx in front (R7), table in build/pi_spread/table.md
 .PHONY: pi-spread
@@ -78,3 +80,9 @@ pi-spread: venv
 .PHONY: clock-jitter
 clock-jitter: venv
 	$(PYTHON) tools/clock_jitter --corners tt,slow
+
+# ctle_hf drawn with the kit's PCells into build/layout/ctle_hf.gds.
+# klayout -zz -r layout/snapshot.py renders doc/layout_ctle_hf.png from it.
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ctle_hf.py
