@@ -457,6 +457,9 @@ def main():
     stand_ins = [s for s in args.stand_ins.split(",") if s]
     if stand_ins == ["all"]:
         stand_ins = LEAVES
+    if not header and spice.conditions(args.corner) is None:
+        sys.exit(f"lane: unknown corner {args.corner}; outside signoff the corner is one of "
+                 f"{', '.join(list(spice.CORNERS) + list(spice.CROSSED))}")
     if (header or netlist) and stand_ins:
         sys.exit("lane: stand-ins are never used under signoff")
     if stand_ins and args.codes == "train":
