@@ -115,8 +115,8 @@ means the part that carries the fix does not exist yet, and the case stands in `
      - ``rl`` bench includes the CTLE input; the IBIS sweep is not built yet.
 
 The first transistor lane was reviewed the same way (L1 to L8), and so was the change for the
-operating range (N1 to N5). The CTLE's rework over the whole range (L1, L2, L7, N1, N3, N4, and the
-ctle_hf half of L8) belongs to the next step of the plan, and those rows say so.
+operating range (N1 to N5). The CTLE was then reworked over the whole range, and its boost stage drawn;
+the rows say what covers each finding now.
 
 .. list-table::
    :header-rows: 1
@@ -133,22 +133,24 @@ ctle_hf half of L8) belongs to the next step of the plan, and those rows say so.
      - high
      - Gate drive held over the range by a replica loop a stage (level shift one way, source-switch
        current limit the other).
-     - Next step. Listed as ``crossed_slow_cold_ctle``.
+     - One replica loop in each stage (``blocks/ctle_*.sp``). ``benches/unit/ctle_stages.sp`` and the
+       unit decks at the seven corners (``make crossed-corners``, ``doc/crossed_corners.md``); the
+       trained lane at slow_cold and fast_hot.
    * - L2
      - The boost stage's high-pass corner at 220 MHz boosts where the channel loses little, so every
        corner trains to code 0.
      - high
      - High-pass corner near 1 GHz, trained code between 4 and 11 at every corner.
-     - Next step. The lane and model benches print the trained ``ctle_code`` and ``model_best_code``
-       (0 or 1 at tt and slow now); listed as ``ctle_code_range``.
+     - The lane and model benches print the trained ``ctle_code`` and ``model_best_code``; the logic
+       trains to codes 5 to 6 on the schematic at tt, slow and fast (``doc/crossed_corners.md``).
    * - L3
      - The lane's eye is clipped, so a linear model of the CTLE over-predicts it.
      - high
      - ctle_hf and ctle_mf within 1 dB of linear; the model applies ctle_buf's measured large-signal
        transfer after the linear response.
-     - ``benches/unit/ctle_compression.sp`` (at the largest input, code 15, schematic: ctle_hf 0.15 to
-       0.45 dB, ctle_mf 0.41 to 0.43 dB, ctle_buf 0.28 to 0.31 dB over tt, slow and fast);
-       ``model_match`` at every corner.
+     - ``benches/unit/ctle_hf_thd.sp`` (code 15, 800 mVppd: 0.25 to 0.43 dB from linear at the seven
+       corners, schematic) and ``benches/unit/ctle_compression.sp`` (ctle_mf 0.11 to 0.22 dB, ctle_buf's
+       1 dB point 914 to 1067 mVppd); ``model_match`` at every corner.
    * - L4
      - The slicer is a double-tail latch, not the StrongARM that the specification names, and takes
        339 ps at slow for 5 mV.
@@ -177,12 +179,15 @@ ctle_hf half of L8) belongs to the next step of the plan, and those rows say so.
        at slow against 10 ps.
      - low
      - Both rechecked once the level shifters are in.
-     - Next step.
+     - Rechecked (``benches/unit/ctle_hf_ac.sp``, ``ctle_hf_cal.sp``, schematic): input 150 to 170 fF a
+       side and R_on x C 23 to 34 ps (87 ps at slow_cold); both still miss and are listed as
+       ``ctle_hf_input_cap`` and ``ctle_hf_cal_switch``. The return loss row holds.
    * - L8
      - Two scratch logs are committed, and ctle_hf repeats one segment thirty times.
      - low
      - Remove the logs; one segment subcircuit in ctle_hf.
-     - The logs are gone; the ctle_hf rewrite is the next step's.
+     - The logs are gone; ``ctle_hf_seg`` is one parameterised segment, instanced by ``ctle_hf_code``
+       for each boost code.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +203,9 @@ ctle_hf half of L8) belongs to the next step of the plan, and those rows say so.
        slow_cold and at fast_hot.
      - high
      - One loop acting both ways, a standing shift at tt and a clamp for a missing bias.
-     - Next step.
+     - Stage currents at the seven corners within -10 to +9 % of tt (unit decks and
+       ``benches/unit/ctle_stages.sp``); ``ctle_mf_drive.sp`` and ``ctle_buf_drive.sp`` print the loop's
+       margin and the stage with ibias at zero.
    * - N2
      - Offset is calibrated once and the lane runs at another code, whose segments move the offset by
        4 to 6.5 mV sigma.
@@ -211,13 +218,15 @@ ctle_hf half of L8) belongs to the next step of the plan, and those rows say so.
        add a pole under the CM crossover.
      - high
      - Loads' gates get the same R to C ratio; CM control stays on the correction devices.
-     - Next step.
+     - ``ctle`` bench peaking and 1 GHz gain; CM margins at the seven corners (``*_cmfb.sp``).
    * - N4
      - A net current at a shifter's input drops across different resistances in cal and in normal
        mode, so cal trims the wrong offset.
      - medium
      - Shifters draw no net DC current from their input.
-     - Next step.
+     - ``ctle_mf_ac.sp`` and ``ctle_buf_ac.sp`` print the net input current (47 to 181 nA, equal on
+       both sides); ``ctle_hf_cal.sp`` prints the gate bias moving 1.4 mV at most between cal and
+       normal mode. No mismatch sample was run.
    * - N5
      - A 6-bit trim can't hold an LSB of 2 mV and a range of 60 mV over the corners, and the combined
        sigma is 14 to 17 mV.

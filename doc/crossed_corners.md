@@ -18,18 +18,24 @@ before.
 
 ## Running the crossings
 
-`make crossed-corners` runs each deck of the table below at tt and at the four crossings through
-`tools/ngrun`, 60 runs in all. Four runs go at once, each a single ngspice process with
-`num_threads=1` in its own folder `build/crossed/DECK-CORNER`, and no run has a time-out. The script
-prints a line as each run starts and ends, then writes `build/crossed/figures.json` and
-`build/crossed/table.md`. It exits with status 1 if any ngspice run reported an error, after the table
-is written, as it did for the run below because of three `pi_phase` runs. The whole target takes about
-an hour, and most of that is the five `pi_phase` runs (23 to 27 minutes each).
+`make crossed-corners` runs each deck of the tables below at tt and at the four crossings through
+`tools/ngrun`, then the trained lane at slow_cold and fast_hot (`benches/lane.py --stage lane`, which
+measures the blocks at that crossing, trains the logic on the model and runs the transistor lane on
+the codes it found). Each ngspice run is a single process with `num_threads=1` in its own folder
+(`build/crossed/DECK-CORNER`, lanes in `build/cross_lane/CORNER` with an eye plot beside them), four at
+once by default, and no run has a time-out. The script prints a line as each run starts and ends,
+then writes `build/crossed/figures.json` and `build/crossed/table.md`. A missing figure, a crash or an
+ngspice error shows as "error" in the table, and the script then exits with status 1. The whole
+target takes about 1.5 hours, because the two lanes take 25 to 30 minutes each and the five
+`pi_phase` runs 18 to 27 minutes each.
 
-You can run one deck at one crossing by hand:
+`make crossed-corners CROSSED_FLAGS=--no-lane` skips the lanes and says so in the table, and
+`tools/crossed_corners --decks ctle_stages,ctle_hf_cmfb --corners slow_cold` runs a subset. You can
+run one deck at one crossing by hand:
 
 ```
 tools/ngrun benches/unit/ctle_buf_ac.sp --corner slow_cold --dir build/crossed/ctle_buf_ac-slow_cold
+python3 benches/lane.py --stage lane --corner slow_cold --dir build/cross_lane/slow_cold
 ```
 
 ## Decks
@@ -39,8 +45,11 @@ times below were taken while other simulations shared the machine, so they are o
 
 - rx_pad: `rx_pad_cap.sp` (under 1 s)
 - rx_term: `ctle_hf_term.sp` (under 1 s, against 3 s for `vcm_startup.sp`)
+- the whole CTLE: `ctle_stages.sp` (about 2.5 min), each stage on its own supply, into four slicers
+  and 60 fF of route a side beside ctle_buf's own 60 fF
 - ctle_hf: `ctle_hf_cmfb.sp` (13 s, against 69 to 159 s for the other ctle_hf testbenches)
-- ctle_mf: `ctle_mf_ac.sp`, ctle_buf: `ctle_buf_ac.sp`, bias_gen: `bias_gen_dc.sp` (about 1 s each)
+- ctle_mf: `ctle_mf_ac.sp` and `ctle_mf_cmfb.sp`, ctle_buf: `ctle_buf_ac.sp` and `ctle_buf_cmfb.sp`,
+  bias_gen: `bias_gen_dc.sp` (about 1 s to 1 min each)
 - clk_rx: `clk_rx_duty.sp` (about 5.5 min), because `clk_rx_noise.sp` fails at tt
 - pi: `pi_phase.sp` (23 min), because `pi_random.sp` fails at tt
 - slicer: `slicer_cin.sp` (about 1 s)
@@ -51,7 +60,50 @@ The return loss of rx_pad and rx_term is run with `benches/unit/rl_whole.sp`, an
 `benches/unit/ctle_hf_whole.sp`. Both only include the leaf blocks and then `benches/rl.sp` or
 `benches/ctle.sp`, because signoff supplies the leaves to those two benches and `tools/ngrun` does not.
 
-## Results
+## The CTLE over the whole range
+
+Each CTLE stage now holds its current with one replica loop. A scaled replica of the stage's NMOS,
+with its own level shifter off vcm and its own source switch, is compared with a copy of the stage's
+20 uA from bias_gen. The loop's control current sets the on-level of every NMOS source switch and the
+current of the level shifters that lift every NMOS gate and lower every PMOS gate about its signal
+node. At fast and hot the shift sits near its small standing value and the switches limit the
+current, while at slow and cold the switches are fully on and the shift grows (49 mV a side at tt,
+137 to 178 mV at slow_cold, 9 to 18 mV at fast_hot). The PMOS switches follow from a replica inverter
+held at vcm, and each stage's CMFB keeps all common-mode control.
+
+The figures below are schematic, from `tools/crossed_corners --decks
+ctle_stages,ctle_hf_cmfb,ctle_mf_cmfb,ctle_buf_cmfb --no-lane` on 2026-12-20 (ngspice 45, no
+mismatch). ctle_hf is simulated here without wiring: its schematic lost its estimated wire loads when
+it was drawn, and its extracted netlist is judged at the locked corners by signoff (README).
+
+| figure | tt | slow_cold | fast_hot | ss_bcs | ff_wcs | budget | works |
+|---|---|---|---|---|---|---|---|
+| ctle_hf current, code 0 (uA) | 582 | 517 (x0.89) | 628 (x1.08) | 529 (x0.91) | 657 (x1.13) | tt +-20 % | yes |
+| ctle_hf current, code 15 (uA) | 798 | 713 (x0.89) | 847 (x1.06) | 726 (x0.91) | 879 (x1.10) | tt +-20 % | yes |
+| ctle_mf current (uA) | 600 | 565 (x0.94) | 614 (x1.02) | 562 (x0.94) | 652 (x1.09) | tt +-20 % | yes |
+| ctle_buf current (uA) | 649 | 602 (x0.93) | 663 (x1.02) | 600 (x0.93) | 703 (x1.08) | tt +-20 % | yes |
+| whole CTLE current, code 0 (uA) | 1830 | 1684 | 1906 | 1691 | 2012 | <= 3500 | yes |
+| whole-CTLE gain at 1 GHz, lowest code (dB) | 10.6 | 10.7 | 8.42 | 7.68 | 12.3 | >= 6 | yes |
+| whole-CTLE peaking, code 0 / code 15 (dB) | 4.44 / 18.8 | 4.42 / 19.7 | 2.88 / 16.4 | 2.34 / 16.5 | 5.75 / 19.3 | | printed |
+| ctle_buf -3 dB into four slicers (GHz) | 3.57 | 3.60 | 3.22 | 2.87 | 3.99 | >= 2.5 | yes |
+| CTLE output CM against vcm (mV) | -0.16 | -2.33 | 1.50 | -2.47 | 2.01 | <= 20 | yes |
+| ctle_hf CM phase margin, codes 0 and 15 (deg) | 58.2 | 47.3 | 62.3 | 60.9 | 54.0 | >= 45 | yes |
+| ctle_mf CM phase margin (deg) | 72.2 | 57.3 | 75.9 | 74.1 | 68.6 | >= 45 | yes |
+| ctle_buf CM phase margin (deg) | 70.4 | 55.6 | 74.6 | 72.7 | 66.7 | >= 45 | yes |
+| ctle_hf / mf / buf CM loop gain (dB) | 40.8 / 35.2 / 35.1 | 40.8 / 33.9 / 33.4 | 36.2 / 31.8 / 31.8 | 39.5 / 32.6 / 32.3 | 43.0 / 36.3 / 36.2 | >= 20 | yes |
+
+The stage unit decks agree at the locked corners too (`ctle_hf_ac`, `ctle_mf_ac`, `ctle_buf_ac`,
+schematic): ctle_hf -7 to +9 % of tt, ctle_mf -9 to +8 %, ctle_buf -10 to +8 %. ctle_hf stays within
+0.25 to 0.43 dB of linear at code 15 with 800 mVppd at every corner (`ctle_hf_thd.sp` and a DC sweep),
+and ctle_mf within 0.11 to 0.22 dB (`ctle_compression.sp`).
+
+LANE_RESULTS
+
+## Results of the first CTLE
+
+The table below was made before the CTLE rework, so its CTLE rows (`ctle_hf_cmfb`, `ctle_hf_whole`,
+`ctle_mf_ac`, `ctle_buf_ac`) describe the first CTLE; the section above replaces them. The other
+blocks are unchanged since, apart from the slicer (its section below).
 
 These are schematic figures from `make crossed-corners` on 2026-12-20 in ngspice 45. Each figure was
 made by the deck named beside it, run with `tools/ngrun` at the corner of its column. A limit marked
@@ -109,7 +161,9 @@ that the Design failures page (CTLE) lists as open.
 
 ## Misses
 
-**The CTLE stops equalising at slow_cold.** The whole CTLE has -6.4 dB of gain at 1 GHz at code 0
+The first two misses below belong to the first CTLE and are mended by the rework above.
+
+**The first CTLE stopped equalising at slow_cold.** The whole CTLE has -6.4 dB of gain at 1 GHz at code 0
 and 3.8 dB of peaking at code 15, against 11.8 dB and 17.0 dB at tt, and `ctle_buf` alone reaches only
 1.27 GHz. The likely cause is that at mos_ss, -40 C and 1.14 V the inverter stages, biased at the
 replica's trip point (0.57 V), sit near threshold and draw about a fifth of their tt current (whole
@@ -124,7 +178,7 @@ channel, PRBS7) found a closed peak-distortion eye at every CTLE code in its AC 
 with an eye height of -21 mV at the slicer inputs. At the locked corners the same bench gives no
 error (README).
 
-**The ctle_hf common-mode loop has 16 deg of phase margin at slow_cold** (18 deg at code 15). The loop
+**The first ctle_hf common-mode loop had 16 deg of phase margin at slow_cold** (18 deg at code 15). The loop
 gain rises to 46 dB and the crossover to 65 MHz, where the phase has reached -164 deg. The likely cause
 is the same starved stage, whose output pole falls with its current while the loop gain rises.
 

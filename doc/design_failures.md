@@ -38,13 +38,84 @@ Each entry is something that did not work while the lane was built, with its cau
 
 **Active-inductor peaking over corners.** A fixed rppd gate resistor tuned for slow over-peaks at fast (34 % overshoot on an ideal pulse into the mid-band stage and buffer). An NMOS pass-gate resistor meant to track gm made slow worse and fast no better, so the rppd stayed. Still open.
 
-**The CTLE starves at slow and cold.** Outside the locked corners but inside the specified range, at
-mos_ss with wcs passives, 1.14 V and -40 C, the whole CTLE has -6.4 dB of gain at 1 GHz at code 0 and
-3.8 dB of peaking at code 15, and the lane's AC scan finds a closed pulse eye at every code
-(`make crossed-corners`, doc/crossed_corners.md). The inverter stages are biased at the replica's trip
-point (0.57 V), which is barely above both thresholds there, so they draw about a fifth of their tt
-current and the gain at 1 GHz falls with gm. Open: the stages need a bias that keeps their gm at low
-supply and cold, and that change to the plan needs its own review.
+**The CTLE starved at slow and cold.** At mos_ss with wcs passives, 1.14 V and -40 C (inside the
+specified range) the first CTLE had -6.4 dB of gain at 1 GHz at code 0 and 3.8 dB of peaking at code 15,
+and the lane made errors. Its inverters sat at the replica's trip point, barely above both thresholds
+there, and drew about a fifth of their tt current. Fix: each stage now has a replica loop that sets a
+level shift on every gate pair and the on-level of the source switches, so the stage current stays
+within 10 % of tt at the seven corners.
+
+**A plain mirror for the PMOS switch level railed the CMFB.** At fast and ff_wcs the NMOS switches
+limited alone and the correction inverters behind the same switches could not pull the output down
+(23 and 45 mV of CM error). Fix: von_p comes from a replica inverter held at vcm by its own amplifier.
+
+**A short diode for von_n over-drove the shift.** von_n sat at 0.75 V with an 85 mV switch drop, so the
+loop asked for a 113 mV shift and ctle_mf drew 876 uA at tt. Fix: a 0.5u/4u diode, so the switches are
+nearly fully on at tt.
+
+**The shifter doublet cost 0.8 dB of shelf.** With the bypass capacitor at six times the gate
+capacitance on every shifter, the gm cells' Miller capacitance shrank the mid-band shelf to 2.0 dB.
+Fix: twice that capacitor on the gm-cell shifters.
+
+**Loads behind the switches raised the DC gain by 1.3 dB.** Fix: gm cells 7u to 6.1u in ctle_mf and
+6.2u to 5.8u in ctle_buf.
+
+**The replica's copy mirror drifted with the corner.** A 0.13 um copy mirror let the replica current
+follow the 0.3 V swing of its sense node. Fix: 0.5 um length on that mirror.
+
+**The cal transmission gate at vcm starved at slow_cold.** The 10u/20u gate had about 3 kohm there,
+which cut ctle_hf's code-0 gain at 1 GHz to 1.4 dB. Fix: one 32u PMOS a side in its own n-well,
+1.1 kohm.
+
+**A pin-tied n-well leaked the input into cal.** With each cal PMOS's well tied to its pin, the source
+junction coupled the pin into the gate side, and a 1 GHz input reached the output only 14 to 19 dB
+down in cal. Fix: the wells tie to vcm, the termination's decoupled tap (about -97 dB in the symmetric
+schematic, R_on unchanged).
+
+**The PMOS cal switch cut off at the bottom of the swing.** At slow_cold the 800 mVppd input took the
+PMOS near cut-off (2.0 dB of compression at code 15), and a wider PMOS made it worse. Fix: a 2u NMOS
+beside each switch, gated by calb (0.41 dB).
+
+**The fixed segment compressed as a tailed pair.** At code 15 the fixed segment alone carries the DC
+path, and its 2x source switches limited its current (1.07 dB at tt, 2.6 dB at fast). Fix: switches
+six times its side width (0.25 to 0.40 dB). Eight times left its gain unregulated at fast.
+
+**Equal-width segment swap lost 3.7 dB at 1 GHz over the codes.** With the high-pass corner near 1 GHz
+the high-pass path passes about half of what the DC path does at 1 GHz. Fix: each high-pass segment is
+twice its DC twin.
+
+**The boost stage's CM loop had 14 deg of margin at slow_cold.** The 0.5u/1u second stage was too weak
+there and twice the Miller capacitor reached only 22 deg. Fix: a 1.5u/3u second stage, 47 deg worst.
+
+**Code-0 peaking was 5.3 dB at slow with large shifter capacitors.** The DC path kept its 1 GHz gain
+while the loads peaked. Fix: 24/48 fF shifter capacitors on the DC path, so it rolls off (2.4 dB).
+
+**The kit's n-well diode could not stand in the schematic.** Signoff's netlister has no subcircuit for
+ddnwpsub, so an explicit well diode stopped LVS and every schematic run. The cal switches' wells now
+sit on vcm, which carries over 10 pF, so their junctions are left out of the schematic, and Magic's
+extraction does not add them either.
+
+**ctle_buf's bandwidth was read on an ideal load.** The unit deck's 60 fF gave 3.6 GHz, four real
+slicers behind ctle_mf gave 2.2 GHz with 120 fF of route counted on top of the block's own 60 fF.
+Fix: 12 uA loop reference in ctle_buf (2.8 GHz or more with real slicers) and the deck now counts the
+block's own route inside the 120 fF budget.
+
+**The first drawing of the boost stage lost 5 to 6 dB of peaking.** Its outputs ran on 0.5 um-pitch
+channel tracks past every band (365 fF on outp, then 121 fF after moving them next to the devices at
+1 um spacing and splitting the dc and hf bands), so the extracted top-code peaking was 7.6 to 8.4 dB
+against 13.7 dB on the schematic with its estimated 6 fF. Metal5 outputs, a supply track between
+outp and outn, wider rows and other band orders did not help.
+
+**The kit's MOS PCell drew no contacts on some narrow fingers.** A finger under 0.3 um that is an odd
+multiple of 5 nm gets none, and off-grid widths are snapped silently (0.174 to 0.17 um, 2.3 % off for
+LVS). Fix: the layout script adds the contacts and snaps only within 0.8 %.
+
+**The bent rppd PCell failed.** It raised an error for a bend count above zero. Fix: resistors are
+straight 20 um pieces in series.
+
+**Drawing rules met on the first pass.** Adjacent MIM caps 0.3 um apart failed M5.f and TM1.b (now 1.6
+um apart), rppd pieces at 1.3 um pitch failed Sal.b (1.4 um), and small via pads failed M1.d and M1.c1
+(larger pads flush with the stripe ends).
 
 ## Clock receiver
 
