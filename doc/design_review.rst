@@ -142,7 +142,8 @@ the rows say what covers each finding now.
      - high
      - High-pass corner near 1 GHz, trained code between 4 and 11 at every corner.
      - The lane and model benches print the trained ``ctle_code`` and ``model_best_code``; the logic
-       trains to codes 5 to 6 on the schematic at tt, slow and fast (``doc/crossed_corners.md``).
+       trains to code 4, 4 and 5 at tt, slow and fast with the boost stage extracted (``.ci/run``), 5 to
+       6 on its schematic, and 4 at slow_cold and fast_hot extracted (``doc/crossed_corners.md``).
    * - L3
      - The lane's eye is clipped, so a linear model of the CTLE over-predicts it.
      - high

@@ -23,38 +23,41 @@ The IBIS and IBIS-AMI views are not built yet (see [Open items](#open-items)).
 
 ## Results
 
-Each figure is tagged by what made it: schematic (transistor netlists in ngspice 45), model (the link
-model built from the same corner's ngspice runs) or RTL (the logic in Icarus). None is extracted yet,
-because the boost stage is not drawn. Every figure comes from `signoff run signoff/catrx.toml` inside
-`.ci/run` on a clean clone of commit faad921, through the bench named in the last column. Blank cells
-are corners where signoff does not run that row. In that run the specification's items ended 19 of 27
-passed (1388 s), every miss on the pending list (SIGNOFF OPEN).
+Each figure is tagged by what made it: extracted (the boost stage `ctle_hf` from its drawn layout, with
+the other leaves as schematics and their estimated wire loads), schematic (transistor netlists in
+ngspice 45), model (the link model built from the same corner's ngspice runs) or RTL (the logic in
+Icarus). Every bench that simulates the CTLE uses the extracted boost stage, and signoff reports these
+rows as met on the schematic because the other leaves are not drawn yet. Every figure comes from
+`signoff run signoff/catrx.toml` inside `.ci/run` on a clean clone of commit e486e16, through the
+bench named in the last column. Blank cells are corners where signoff does not run that row. In that
+run the specification's items ended 19 of 27 passed (3096 s), every miss on the pending list.
 
 | figure | tt | slow | fast | limit | run, tag |
 |---|---|---|---|---|---|
-| bit errors, PRBS7 through the 14 dB channel, logic's codes | 0 | 0 | 0 | 0 | `lane`, schematic |
-| bits compared after 64 warm-up UI | 128 | 136 | 136 | >= 127 | `lane`, schematic |
-| eye height at the slicer inputs (mVppd) | 586 | 375 | 693 | >= 70 at slow | `lane`, schematic |
-| eye width at the slicer inputs (UI) | 0.94 | 0.84 | 0.97 | >= 0.40 at slow | `lane`, schematic |
-| receiver energy (pJ/bit) | 3.32 | 2.42 | 4.79 | <= 15 at tt | `lane`, schematic |
-| mean differential at the slicer inputs (mV) | 2.8 | 2.6 | 2.7 |  | `lane`, schematic |
-| clock duty of clk_rx (%) | 50.14 | 50.17 | 50.32 | 50 +-0.5 | `lane`, schematic |
-| CTLE code the logic found | 0 | 0 | 0 | 4 to 11 (plan) | `lane`, model and RTL |
-| data interpolator code the logic found | 60 | 49 | 3 |  | `lane`, model and RTL |
-| model eye height on the same codes (mVppd) | 582 | 361 | 766 |  | `lane`, model |
-| model eye against the transistor lane (%) | 0.6 | 3.8 | 10.5 | <= 20 | `lane`, model and schematic |
-| JTOL at 2 MHz, 200 ppm, 1e6 bits a point (UIpp) | 0.70 | 0.56 | 0.69 | >= 0.3 (0.5 stretch) | `model`, model |
-| loop dither at 200 ppm, no SJ (codes pp) | 4.1 | 3.7 | 5.7 | +-2.5 codes (plan) | `model`, model |
+| bit errors, PRBS7 through the 14 dB channel, logic's codes | 0 | 0 | 0 | 0 | `lane`, extracted |
+| bits compared after 64 warm-up UI | 128 | 136 | 136 | >= 127 | `lane`, extracted |
+| eye height at the slicer inputs (mVppd) | 352 | 268 | 361 | >= 70 at slow | `lane`, extracted |
+| eye width at the slicer inputs (UI) | 0.88 | 0.81 | 0.86 | >= 0.40 at slow | `lane`, extracted |
+| receiver energy (pJ/bit) | 3.16 | 2.68 | 3.86 | <= 15 at tt | `lane`, extracted |
+| mean differential at the slicer inputs (mV) | 2.8 | 2.6 | 2.7 |  | `lane`, extracted |
+| clock duty of clk_rx (%) | 50.16 | 50.19 | 50.31 | 50 +-0.5 | `lane`, schematic |
+| CTLE code the logic found | 4 | 4 | 5 | 4 to 11 (plan) | `lane`, model and RTL |
+| data interpolator code the logic found | 61 | 46 | 6 |  | `lane`, model and RTL |
+| model eye height on the same codes (mVppd) | 353 | 286 | 387 |  | `lane`, model |
+| model eye against the transistor lane (%) | 0.3 | 6.8 | 7.1 | <= 20 | `lane`, model and extracted |
+| JTOL at 2 MHz, 200 ppm, 1e6 bits a point (UIpp) | 0.67 | 0.58 | 0.70 | >= 0.3 (0.5 stretch) | `model`, model |
+| loop dither at 200 ppm, no SJ (codes pp) | 4.1 | 4.0 | 5.7 | +-2.5 codes (plan) | `model`, model |
 | slicer trim LSB measured for the model (mV) | 1.83 | 1.68 | 1.89 | <= 2 (plan) | `model`, schematic |
-| differential return loss, 10 MHz to 1 GHz (dB) | -15.5 | -13.9 | -17.5 | <= -10 | `rl`, schematic |
+| differential return loss, 10 MHz to 1 GHz (dB) | -15.4 | -13.8 | -17.2 | <= -10 | `rl`, extracted |
 | slicer offset after trim, worst of 30 samples (mV) | 4.5 | 3.5 | 4.5 | <= 12 | `slicer`, schematic |
 | slicer offset before trim, sigma of 30 samples (mV) | 10.2 | 10.2 | 10.4 | printed | `slicer`, schematic |
 | interpolator codes per period, slow, nominal and 10 samples | | 64 to 64 | | 64 | `pi`, schematic |
 | interpolator reversals, slow, worst | | 0 | | 0 | `pi`, schematic |
 | interpolator INL, slow, worst (deg) | | 9.7 | | <= 16 | `pi`, schematic |
-| CTLE peaking, lowest code (dB) | | 2.4 | | <= 4 at slow | `ctle`, schematic |
-| CTLE peaking, highest monotonic code (dB) | | 13.5 | | >= 12 at slow | `ctle`, schematic |
-| CTLE monotonic codes | | 16 | | >= 8 at slow | `ctle`, schematic |
+| CTLE peaking, lowest code (dB) | | -1.4 | | <= 4 at slow | `ctle`, extracted |
+| CTLE peaking, highest monotonic code (dB) | | 16.0 | | >= 12 at slow | `ctle`, extracted |
+| CTLE monotonic codes | | 16 | | >= 8 at slow | `ctle`, extracted |
+| CTLE gain at 1 GHz, lowest over the codes (dB) | | 4.2 | | >= 6 (plan) | `ctle`, extracted |
 | cocotb tests of the logic: failed / run | 0 / 15 | | | 0 / >= 8 | `logic`, RTL |
 | output bits unknown after reset, Icarus | 0 | | | 0 | `logic`, RTL |
 
@@ -68,7 +71,35 @@ clock path (`doc/clock_jitter.md`) on top of the transmitter's 1 ps.
 ![Eye at the slicer inputs, tt](doc/eye_tt.png)
 
 The eye plot is from an earlier run of `python3 benches/lane.py` at tt on the bench's own scan codes
-(schematic), before the logic existed; the CTLE code was 0 then as it is now.
+(schematic), before the logic existed and before the CTLE rework, at CTLE code 0.
+
+## Drawn boost stage
+
+The boost stage `ctle_hf` is drawn by `layout/ctle_hf.py`, a KLayout script that places the kit's
+PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim, ntap1, ptap1) and wires them with plain shapes.
+It reads the device list and sizes from `blocks/ctle_hf.sp`, so a resized device needs only `make
+layout`, and it labels every port on metal in the top cell. The devices whose drains sit on the
+outputs are kept in dedicated rows next to each other, with the output drains strapped on Metal2,
+because the outputs' wiring sets the stage's gain at 1 GHz. The GDS is written to `build/` and is
+never committed.
+
+![ctle_hf layout](doc/layout_ctle_hf.png)
+
+The figures below come from `signoff run signoff/ctle_hf.toml` inside the same `.ci/run` as the
+Results (SIGNOFF PASS: DRC, LVS, extraction, the peaking row at three corners and the layout fault).
+
+| figure | value | run, tag |
+|---|---|---|
+| area | 123.7 x 453.9 um (56,149 um2) | `signoff run signoff/ctle_hf.toml`, drawn |
+| devices | 420 (195 NMOS, 186 PMOS, 22 rppd, 17 cap_cmim) | `make layout` |
+| DRC errors, kit deck | 0 | `signoff run signoff/ctle_hf.toml` |
+| LVS | match | `signoff run signoff/ctle_hf.toml` |
+| wiring capacitance, all nets / each output | 2851 fF / 49 to 50 fF | `signoff run signoff/ctle_hf.toml`, extracted |
+| peaking at 1 GHz over DC, top code, tt / slow / fast (dB) | 12.24 / 11.82 / 11.21 | `ctle_hf_peak`, extracted (>= 11) |
+
+The extracted stage gives 1.3 to 2.5 dB less peaking than its schematic (14.1, 14.4 and 12.4 dB at tt,
+slow and fast), and the fast corner holds its 11 dB row by about 0.2 dB, so any resize of
+`blocks/ctle_hf.sp` needs `make layout` and `signoff run signoff/ctle_hf.toml` again.
 
 ## Training the lane by hand
 
@@ -134,8 +165,11 @@ its state timing and the status bits are described in `logic/README.md`.
 ## Other make targets
 
 `make crossed-corners` runs each block's shortest unit testbench at tt and at four crossings of the
-specified supply, temperature and passive ranges that the locked corners leave out, and writes a table
-to `build/crossed/`. The last run is recorded in `doc/crossed_corners.md`.
+specified supply, temperature and passive ranges that the locked corners leave out, then the trained
+lane at slow_cold and fast_hot, and writes a table to `build/crossed/` (`CROSSED_FLAGS=--no-lane`
+skips the lanes). The last runs are recorded in `doc/crossed_corners.md`.
+
+`make layout` draws the boost stage into `build/layout/ctle_hf.gds` (see [Drawn boost stage](#drawn-boost-stage)).
 
 `make pi-spread` prints the spread of the interpolators' ck-to-ckb and data-to-edge spacing over the
 64 codes with clk_rx in front (`doc/pi_spread.md`), and `make clock-jitter` measures the random jitter
@@ -163,12 +197,20 @@ ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, each w
 | `ctle` | whole-CTLE peaking per code | slow |
 | `rl` | differential return loss with pad, ESD, termination and CTLE input | tt, slow, fast |
 
+The boost stage is drawn, so `signoff/catrx.toml` gives `ctle_hf` its layout with `parasitics = "c"`,
+and every bench above simulates its extracted netlist (Magic, capacitance only). The other leaves are
+still schematics with their estimated wire loads. `signoff/ctle_hf.toml` signs off the drawn stage on
+its own: DRC in the kit's KLayout deck, LVS against `blocks/ctle_hf.sp`, and one row, the stage's
+peaking at 1 GHz over DC at the top code (at least 11 dB at tt, slow and fast, extracted), from
+`benches/ctle_hf_peak.sp`. `make signoff` runs both configurations, after `make layout`.
+
 Each planted fault is a patch that signoff applies to a copy of the project, whose first lines say
 that it is a deliberate test bug. `tests/faults/cdr_sign.patch` inverts the loop's vote and must fail
 `logic_failures`. `tests/faults/ctle_buf_load.patch` draws ctle_buf's load gate resistors a hundred
 times too long and must fail `jtol` on the `model` bench. `tests/faults/slicer_trim_sign.patch`
 feeds every trim cell its sign pair in the wrong order and must fail `offset_trimmed` on the `slicer`
-bench. No fault reruns the lane. The layout fault comes with the drawn boost stage.
+bench. `tests/faults/ctle_hf_layout.patch` lets the layout script's track packer put two tracks too
+close, and must fail DRC in `signoff/ctle_hf.toml`. No fault reruns the lane.
 
 ## Repository
 
@@ -181,6 +223,7 @@ bench. No fault reruns the lane. The layout fault comes with the drawn boost sta
 | `model/` | the link model: block measurement, tables, bit-by-bit link, eye and JTOL |
 | `benches/` | signoff benches (`lane.py`, `logic.py`, `pi.py`, `slicer.sp`, `ctle.sp`, `rl.sp`), unit decks in `unit/`, stand-ins in `stand_ins/` |
 | `catrx/` | measurement code (eye, bits, energy, PRBS, pulse check, interpolator sweep), bench conditions and ngspice helpers |
+| `layout/` | `ctle_hf.py`, the boost stage drawn with the kit's PCells in KLayout, and `snapshot.py` for its plot |
 | `tools/` | crossed corners, interpolator spread, clock jitter, `ngrun` |
 | `tests/` | unit tests and the planted faults in `faults/` |
 | `doc/` | design review, design failures, records of the longer runs, plots |
@@ -188,13 +231,21 @@ bench. No fault reruns the lane. The layout fault comes with the drawn boost sta
 ## Open items
 
 `signoff/pending` lists every row and part of the specification that is not met or not built yet,
-with its reason, and CI prints it. In short: the IBIS and IBIS-AMI views, the drawn boost stage, the
-logic's flow, the datasheet and the 17 dB lane bench are not built yet. The CTLE starves at mos_ss,
-1.14 V and -40 C, and its boost sits too low in frequency, so the logic trains to code 0 or 1 instead
-of 4 to 11. The slicer is still a double-tail latch, because three recorded StrongARM attempts missed,
-and it misses its 300 ps resolution time at slow. Its 7-bit trim folds back at the +-31/32 step
-and spans only +-35 mV at slow_cold. The interpolator's output is high for 45 % of the period at slow,
-and its DNL misses 0.5 LSB at the fast corners. Every locked row of both blocks is met.
+with its reason, and CI prints it. In short: the IBIS and IBIS-AMI views, the logic's flow, the
+datasheet and the 17 dB lane bench are not built yet. The boost stage's input is 150 to 170 fF a side
+against its 100 fF budget, its cal switch's R_on x C_gate is 23 to 34 ps against 10 ps, and with the
+drawn stage extracted the whole CTLE's lowest 1 GHz gain is 4.2 dB at slow against the +6 dB budget.
+The slicer is still a double-tail latch, because three recorded StrongARM attempts missed, and it
+misses its 300 ps resolution time at slow. Its 7-bit trim folds back at the +-31/32 step and spans
+only +-35 mV at slow_cold. The interpolator's output is high for 45 % of the period at slow, and its
+DNL misses 0.5 LSB at the fast corners. Every locked row of both blocks is met.
+
+`.ci/run` took 74 minutes on commit e486e16 against its 60-minute limit. The specification's phase
+took 52 minutes, against 23 before the CTLE rework: the three lanes now simulate the larger CTLE with
+its extracted boost stage (transients of 20, 18 and 33 minutes at tt, slow and fast), and two crossing
+lanes ran beside that run on the same 8 cores. The faults took 19 minutes and the boost stage's own
+sign-off under 2. No run on an otherwise idle machine has been made since, so the time is listed
+(`ci_time` in `signoff/pending`).
 
 Design notes live in `doc/`: `design_review.rst` (the reviews' failing cases and what covers them),
 `design_failures.md` (what did not work while the lane was built, with cause and fix) and

@@ -97,7 +97,43 @@ schematic): ctle_hf -7 to +9 % of tt, ctle_mf -9 to +8 %, ctle_buf -10 to +8 %. 
 0.25 to 0.43 dB of linear at code 15 with 800 mVppd at every corner (`ctle_hf_thd.sp` and a DC sweep),
 and ctle_mf within 0.11 to 0.22 dB (`ctle_compression.sp`).
 
-LANE_RESULTS
+The trained lane ran at both crossings with `python3 benches/lane.py --stage lane --corner C` on
+2026-12-20 (schematic, ctle_hf without wiring as above, no mismatch). At each crossing the blocks were
+measured, the logic trained in Icarus on that crossing's model, and the transistor lane ran PRBS7
+through the 14 dB channel on the codes it found:
+
+| figure | slow_cold | fast_hot | limit or budget | works |
+|---|---|---|---|---|
+| CTLE code the logic found | 7 | 9 | 4 to 11 | yes |
+| data interpolator code | 61 | 56 | | printed |
+| bit errors / bits compared | 0 / 136 | 0 / 136 | 0 | yes |
+| eye height at the slicer inputs (mVppd) | 514 | 358 | >= 70 | yes |
+| eye width (UI) | 0.875 | 0.906 | >= 0.40 | yes |
+| model eye against the lane (%) | 5.1 | 1.7 | <= 20 | yes |
+| receiver energy (pJ/bit) | 2.62 | 3.30 | <= 15 | yes |
+
+The same two lanes were run again with the drawn boost stage: its netlist extracted by signoff from
+`make layout` (Magic, capacitance only, `build/signoff/ctle_hf/netlists/ctle_hf.spice`) in place of its
+schematic, the other leaves as schematics, through `SIGNOFF_NETLIST` on `benches/lane.py` outside
+signoff (2026-12-20, while `.ci/run` shared the machine):
+
+| figure | slow_cold | fast_hot | limit or budget | works |
+|---|---|---|---|---|
+| CTLE code the logic found | 4 | 4 | 4 to 11 | yes, at the low end |
+| data interpolator code | 40 | 4 | | printed |
+| bit errors / bits compared | 0 / 128 | 0 / 128 | 0 | yes |
+| eye height at the slicer inputs (mVppd) | 288 | 248 | >= 70 | yes |
+| eye width (UI) | 0.81 | 0.81 | >= 0.40 | yes |
+| model eye against the lane (%) | 4.2 | 11.1 | <= 20 | yes |
+| receiver energy (pJ/bit) | 2.62 | 3.23 | <= 15 | yes |
+
+![Eye at the slicer inputs, slow_cold, extracted boost stage](eye_slow_cold.png)
+
+With the extracted stage the logic trains to code 4 or 5 at every corner and crossing, the low end of
+the 4 to 11 range, because the drawn outputs' wiring takes about 2 dB of the boost at 1 GHz. The
+whole CTLE's lowest gain at 1 GHz is 4.2 dB at slow extracted (`ctle` bench), against the +6 dB budget,
+which the schematic meets at every crossing (listed as `ctle_gain_1g`).
+
 
 ## Results of the first CTLE
 
@@ -206,10 +242,9 @@ which was not run.
 
 - The locked slow and fast corners. Signoff runs `rl` and `ctle` there, and the README lists them.
 - The PDK's skewed MOS corners, mos_sf and mos_fs, which are not in `CROSSED`.
-- The transistor lane at the crossings other than slow_cold.
+- The transistor lane at ss_bcs and ff_wcs, and with mismatch samples.
 - The longer unit testbenches of each block, so the following budgets are not checked at the
-  crossings: CM settling within 50 ns (`ctle_hf_settle`), the loops of ctle_mf and ctle_buf
-  (`ctle_mf_cmfb`, `ctle_buf_cmfb`), large-signal compression (`ctle_hf_thd`, `ctle_mf_tran`), vcm
+  crossings: CM settling within 50 ns of a code change (`ctle_hf_settle`), vcm
   start-up (`vcm_startup`), slicer resolution of 5 mV within 300 ps, kickback, power and trim
   (`slicer_tcq`, `slicer_kick`, `slicer_power`, `slicer_trim`), the slicer offset bench
   (`benches/slicer.sp`), and the deserialiser's word order and retiming margins (`deser_words`,
