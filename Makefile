@@ -64,11 +64,16 @@ lane17: venv
 lane-swaps: venv
 	$(PYTHON) benches/swap_sequence.py --corner $(CORNER)
 
+# ctle_hf's sign-off, which leaves its extracted netlist in build/signoff/ctle_hf/netlists/
+.PHONY: ctle-hf-extracted
+ctle-hf-extracted: venv layout
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/ctle_hf.toml
+
 # unit decks at tt and the crossed corners of catrx/spice.py, and the trained lane at slow_cold and
-# fast_hot, table in build/crossed/table.md; CROSSED_FLAGS=--no-lane skips the lanes
+# fast_hot on the extracted ctle_hf, table in build/crossed/table.md; CROSSED_FLAGS=--no-lane skips the lanes
 CROSSED_FLAGS ?=
 .PHONY: crossed-corners
-crossed-corners: venv
+crossed-corners: venv ctle-hf-extracted
 	$(PYTHON) tools/crossed_corners $(CROSSED_FLAGS)
 
 # interpolator spacing over the 64 codes with clk_rx in front (R7), table in build/pi_spread/table.md

@@ -272,14 +272,14 @@ class Lane:
 
 
 
-# The whole lane's operating point is fragile. Under the sparse solver it failed gmin and source stepping
-# at tt in signoff's netlist order. Under KLU the first direct Newton solve meets a singular matrix at
-# fast, at the PSP model's internal noise node of a deserialiser device, and only gmin stepping recovers;
-# noopiter goes straight to gmin stepping, which converged at all three corners. With the 7-bit slicer
-# gmin stepping fails at fast and source stepping converges, after singular-matrix warnings at the PSP
-# noise nodes on the way, which catrx.spice.log_failed accepts once a stepping completes. Each run tries
-# these settings in turn, at most three times, and says which one converged.
-SOLVER_TRIES = [".option klu noopiter", ".option klu", "* sparse solver"]
+# The whole lane's operating point is fragile. Under KLU the direct Newton solve meets a singular matrix
+# at the PSP model's internal noise node of a deserialiser device; gmin stepping recovers at tt and slow
+# but at fast every stepping failed, and the sparse solver that did converge there took 33 minutes for
+# the transient against 21 under KLU. A 1 Tohm shunt on every node (rshunt) gives those noise nodes a DC
+# path, so KLU converges at all three corners without singular-matrix warnings; it adds 1 pA per volt,
+# and the fast lane's eye moved by 0.2 mV. The older settings stay behind it in case a netlist still
+# fails. Each run tries them in turn and says which one converged.
+SOLVER_TRIES = [".option klu noopiter rshunt=1e12", ".option klu noopiter", "* sparse solver"]
 SOLVER_FAILURES = ("operating point could not be simulated", "singular matrix")
 
 
@@ -448,20 +448,24 @@ def main():
     parser.add_argument("--codes", choices=("train", "scan"), default="train",
                         help="train: codes the logic finds on the model; scan: the bench's own AC and clock scan")
     parser.add_argument("--stand-ins", default="", help="comma-separated leaves to replace by behavioural stand-ins")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="leaf netlist in place of blocks/ (signoff's, or one with extracted leaves)")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--plot", default=None, help="write the eye at the slicer inputs to this PNG")
     args = parser.parse_args()
 
     header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
+    netlist = args.netlist
     stand_ins = [s for s in args.stand_ins.split(",") if s]
     if stand_ins == ["all"]:
         stand_ins = LEAVES
     if not header and spice.conditions(args.corner) is None:
         sys.exit(f"lane: unknown corner {args.corner}; outside signoff the corner is one of "
                  f"{', '.join(list(spice.CORNERS) + list(spice.CROSSED))}")
+    if netlist and not pathlib.Path(netlist).is_file():
+        sys.exit(f"lane: block netlist missing: {netlist}")
     if (header or netlist) and stand_ins:
-        sys.exit("lane: stand-ins are never used under signoff")
+        sys.exit("lane: stand-ins take the leaves from blocks/, never under signoff or with --netlist")
     if stand_ins and args.codes == "train":
         sys.exit("lane: the model measures transistor blocks, so stand-in runs take --codes scan")
     if args.stage == "model" and args.codes == "scan":
@@ -509,7 +513,8 @@ def main():
     print_figures(figures)
     if args.plot:
         plot_eye(result["wave"], result["eye"], result["window"], args.plot,
-                 f"{args.channel}, {args.corner}, CTLE code {controls['ctle_code']}, schematic")
+                 f"{args.channel}, {args.corner}, CTLE code {controls['ctle_code']}, "
+                 + ("schematic" if netlist is None else f"leaves from {pathlib.Path(netlist).name}"))
 
 
 def print_figures(figures):

@@ -201,3 +201,19 @@ def test_a_crashed_job_is_a_failed_run():
     found = crossed.guarded(broken, "ctle_stages", "slow_cold", 3)
     assert not found["ok"] and found["figures"] == {}
     assert found["errors"] == ["OSError: no such file: ngrun"]
+
+
+def test_lane_netlist_swaps_in_the_extracted_leaf(tmp_path):
+    drawn = tmp_path / "ctle_hf.spice"
+    drawn.write_text(".subckt ctle_hf a b\n* extracted\n.ends ctle_hf\n")
+    path = crossed.lane_netlist(tmp_path / "cells.spice", {"ctle_hf": drawn})
+    text = path.read_text()
+    assert "* extracted" in text
+    assert "ctle_hf_seg" not in text
+    assert ".subckt slicer" in text and ".subckt ctle_mf" in text
+    assert text.count(".subckt ctle_hf ") == 1
+
+
+def test_lane_netlist_without_the_extraction_names_the_step(tmp_path):
+    with pytest.raises(FileNotFoundError, match="signoff run signoff/ctle_hf.toml"):
+        crossed.lane_netlist(tmp_path / "cells.spice", {"ctle_hf": tmp_path / "absent.spice"})

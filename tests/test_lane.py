@@ -192,3 +192,12 @@ def test_check_controls_rejects_missing_key():
     del controls["cal"]
     with pytest.raises(ValueError):
         lane.check_controls(controls)
+
+
+def test_missing_netlist_stops_before_any_run(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr("sys.argv", ["lane.py", "--stage", "model", "--corner", "tt",
+                                     "--netlist", str(tmp_path / "absent.spice"), "--dir", str(tmp_path)])
+    with pytest.raises(SystemExit, match="block netlist missing"):
+        lane.main()
+    assert not any(tmp_path.iterdir())

@@ -72,6 +72,14 @@ junction coupled the pin into the gate side, and a 1 GHz input reached the outpu
 down in cal. Fix: the wells tie to vcm, the termination's decoupled tap (about -97 dB in the symmetric
 schematic, R_on unchanged).
 
+**The DC path's cal switch and the input budget can't both hold.** R_on times the capacitance on the switch's
+gate side fell with width, but the gate side grew with it: 16u, 32u and 64u PMOS (with 1u, 2u and 4u NMOS)
+gave 34, 21 and 14 ps at tt, 49, 30 and 21 ps at slow and 129, 79 and 54 ps at slow_cold against 10 ps,
+with 63, 79 and 110 fF on the gate side, every femtofarad of it seen at the pin through the switch
+(benches/unit/ctle_hf_cal.sp on width-scaled copies of the schematic). With the input already over its
+100 fF, 32u stays; together with the transmission gate above, these are the three attempts behind
+`ctle_hf_cal_switch`.
+
 **The PMOS cal switch cut off at the bottom of the swing.** At slow_cold the 800 mVppd input took the
 PMOS near cut-off (2.0 dB of compression at code 15), and a wider PMOS made it worse. Fix: a 2u NMOS
 beside each switch, gated by calb (0.41 dB).
