@@ -13,14 +13,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from catrx import measure, prbs, spice  # noqa: E402
 from catrx.pi_sweep import controls as pi_controls  # noqa: E402
+from model.eye import PATTERN_BITS, WARMUP_UI  # noqa: E402
 
 from catrx.bench import (CLOCK_EDGE_2080, CLOCK_EMF, CLOCK_PERIOD, COMMON_MODE, I_CLOCK_RISE,  # noqa: E402
                          LEAVES, LEVELS, SLICERS, T_START, TX_EDGE, TX_EMF, UI, quadrature_clocks)
 
 BIT_RATE = 1 / UI
 PI_STEP = CLOCK_PERIOD / 64
-WARMUP_UI = 64
-PATTERN_BITS = 127
 TRIM_BITS = 7
 TRIM_MAX = 2 ** (TRIM_BITS - 1) - 1
 CTLE_CODES = 16

@@ -72,7 +72,7 @@ means the part that carries the fix does not exist yet, and the case stands in `
      - A stop time of 191 UI ignores 8 to 13 ns of flight and the deserialiser latency, so fewer than 127
        bits reach the words.
      - medium
-     - Stop time of 64 warm-up UI, 127 bits, the flight time and the latency.
+     - Stop time of 32 warm-up UI (twice the lanes' settling), 127 bits, the flight time and the latency.
      - Lane bench prints ``bits_checked`` (locked row ``prbs_bits``).
    * - R10
      - One slicer's reset is its neighbour's sampling edge on the shared input node, a kick of up to

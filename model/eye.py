@@ -11,7 +11,9 @@ from model import tables as table_set
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI_S = table_set.UI_S
-WARMUP_UI = 64
+# The lanes settle within 16 UI of the first data at tt, slow and fast (their eyes over the 127 bits
+# after 16, 32 and 64 UI agree within 2.2 mV), so the window starts after twice that.
+WARMUP_UI = 32
 PATTERN_BITS = 127
 GRID_S = 4e-12
 
@@ -25,7 +27,7 @@ def channel_flight_s(channel="ch14"):
 
 
 def lane_window(tables, flight_s):
-    """Start of the lane bench's eye window: TX start, flight and 64 warm-up UI."""
+    """Start of the lane bench's eye window: TX start, flight and the warm-up UI."""
     return tables["tx_start_s"] + flight_s + WARMUP_UI * UI_S
 
 
