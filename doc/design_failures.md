@@ -80,6 +80,28 @@ with 63, 79 and 110 fF on the gate side, every femtofarad of it seen at the pin 
 100 fF, 32u stays; together with the transmission gate above, these are the three attempts behind
 `ctle_hf_cal_switch`.
 
+**The input is mostly the DC path, not the coupling capacitor.** Branch probes at 1 GHz put 90 to 96 fF a
+side in the 32u cal switch's branch (35 fF of it the level shifter behind it), 6 fF in the NMOS beside it
+and 60 to 63 fF in the high-pass path, 155 to 166 fF in all on the schematic. The drawn stage adds 40 to
+70 fF (204 to 221 fF extracted), mostly on `inp` and on `dp` behind the switch (42 to 83 fF).
+
+**Three attempts at a 100 fF input, recorded.** All three met it on the schematic and lost the stage's
+job once drawn. (1) 8u cal PMOS, 108 and 54 fF coupling capacitors with 5.9 kohm, 0.6u high-pass
+switch, 0.72u fixed segment: 87, 77 and 96 fF at tt, slow and fast, but peaking_top 10.98 dB at slow
+extracted and the whole CTLE's lowest 1 GHz gain 2.15 dB at slow, because a 1.55 kohm switch drives the
+drawn `dp` net. (2) 12u PMOS, 121 and 73 fF with 12.6 kohm, 0.90u fixed segment: 94, 85 and 98 fF, but
+peaking_top 11.25, 10.24 and 10.58 dB extracted (each high-pass gate node carries about 30 fF of wire, as
+much as its gates) and a lowest 1 GHz gain of 1.05 dB. (3) As (1) with a 0.60u fixed segment and 45/91 fF
+shifter capacitors: 89, 77 and 98 fF and peaking_top 12.69, 11.89 and 11.96 dB, but a lowest 1 GHz gain
+of 0.32 dB and a cal R_on x C of 79 ps at slow. At fast the 100 fF must hold the high-pass path (40 fF
+or more after a 3 dB cut), the shifter (35 fF, which the code-0 gain needs) and 5 fF of small devices,
+which leaves an 8 to 10u switch of 1.5 kohm at slow and 4.2 kohm at slow_cold in front of the shifter
+and the drawn `dp`. Meeting the budget needs a DC path with no series switch in front of the shifter, a
+change of topology; the 32u switch stays (`ctle_hf_input_cap`).
+
+**A MIM off the drawing grid.** A 4.2u shifter capacitor puts the 1.41x MIM at 5.922 um, which failed
+DRC (mim_drw_Offgrid). Fix: the shifter capacitors move in steps of 0.5 um.
+
 **The PMOS cal switch cut off at the bottom of the swing.** At slow_cold the 800 mVppd input took the
 PMOS near cut-off (2.0 dB of compression at code 15), and a wider PMOS made it worse. Fix: a 2u NMOS
 beside each switch, gated by calb (0.41 dB).
@@ -107,6 +129,22 @@ extraction does not add them either.
 slicers behind ctle_mf gave 2.2 GHz with 120 fF of route counted on top of the block's own 60 fF.
 Fix: 12 uA loop reference in ctle_buf (2.8 GHz or more with real slicers) and the deck now counts the
 block's own route inside the 120 fF budget.
+
+**The drawn boost stage's output wiring cost 2 dB at 1 GHz.** With ctle_hf extracted (49 to 50 fF of wire
+on each output) the whole CTLE's lowest 1 GHz gain fell to 4.2 dB at slow against +6. Halving only
+ctle_mf's loads raised its gain, but the Miller capacitance took its input from 43.8 to 48 fF and gave
+back 0.2 to 0.35 dB at ctle_hf's output; wider gm cells at the old current density did no better. Fix:
+gain from the load ratio, with narrower gm cells (4.6u/9.2u against 1.6u/3.2u active-inductor loads with
+6.3 kohm, shelf loads 1.1u/2.2u), so the input fell to 38 to 41 fF and the lowest 1 GHz gain rose to
+7.1 dB at slow extracted. The ctle_mf and ctle_buf cascade's -3 dB fell from 2.7 to 2.1 GHz at slow.
+
+**The lighter mid-band stage's CM loop had 21 deg at slow_cold.** Half-unit correction inverters
+doubled the loop gain against the lighter load. Fix: quarter-unit inverters (0.5u/1u), 58 to 77 deg.
+
+**A narrower mid-band stage behind the old switches ran hot at ff_wcs.** Its current reached 1.19 times
+tt behind 20u/40u source switches. Fix: switches scaled with the stage (12.5u/25u, 25 times the
+replica's), 1.09 times tt. A 16 uA replica reference left the balance loop no range at tt and gained
+0.1 GHz, so the reference is 12 uA.
 
 **The first drawing of the boost stage lost 5 to 6 dB of peaking.** Its outputs ran on 0.5 um-pitch
 channel tracks past every band (365 fF on outp, then 121 fF after moving them next to the devices at
