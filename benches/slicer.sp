@@ -64,9 +64,7 @@ while pass < 2
   alterparam ncyc = $&ncyc
   reset
   let tstop = (ncyc + 2) * 1n + 0.5n
-  * The step control resolves each decision, so an 80 ps cap between edges is enough: against 40 ps
-  * it gave the same trimmed offsets on twelve mismatch samples at slow and fast, in 30 % less time.
-  tran 20p $&tstop 0 80p
+  tran 20p $&tstop 0 40p
 
   * count zeros on the rising ramp, sampled just before each next edge
   let zeros = 0
@@ -144,7 +142,7 @@ while trial < 4
     alterparam ncyc = $&ncyc
     reset
     let tstop = (ncyc + 2) * 1n + 0.5n
-    tran 20p $&tstop 0 80p
+    tran 20p $&tstop 0 40p
 
     * count zeros on the rising ramp, sampled just before each next edge
     let zeros = 0

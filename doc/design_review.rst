@@ -150,8 +150,8 @@ the rows say what covers each finding now.
      - ctle_hf and ctle_mf within 1 dB of linear; the model applies ctle_buf's measured large-signal
        transfer after the linear response.
      - ``benches/unit/ctle_hf_thd.sp`` (code 15, 800 mVppd: 0.25 to 0.43 dB from linear at the seven
-       corners, schematic) and ``benches/unit/ctle_compression.sp`` (ctle_mf 0.11 to 0.22 dB, ctle_buf's
-       1 dB point 914 to 1067 mVppd); ``model_match`` at every corner.
+       corners, schematic) and ``benches/unit/ctle_compression.sp`` (ctle_mf 0.19 to 0.46 dB at tt, slow
+       and fast after its gain was raised, ctle_buf compresses); ``model_match`` at every corner.
    * - L4
      - The slicer is a double-tail latch, not the StrongARM that the specification names, and takes
        339 ps at slow for 5 mV.
@@ -180,9 +180,12 @@ the rows say what covers each finding now.
        at slow against 10 ps.
      - low
      - Both rechecked once the level shifters are in.
-     - Rechecked (``benches/unit/ctle_hf_ac.sp``, ``ctle_hf_cal.sp``, schematic): input 150 to 170 fF a
-       side and R_on x C 23 to 34 ps (87 ps at slow_cold); both still miss and are listed as
-       ``ctle_hf_input_cap`` and ``ctle_hf_cal_switch``. The return loss row holds.
+     - Rechecked (``benches/unit/ctle_hf_ac.sp``, ``ctle_hf_cal.sp``, schematic): input 155 to 166 fF a
+       side (204 to 221 fF extracted), about 60 % of it the DC path's cal switch and its shifter, and
+       R_on x C 21 to 30 ps (79 ps at slow_cold). Three recorded attempts each (``doc/design_failures.md``)
+       met 100 fF on the schematic only by cutting the drawn stage's 1 GHz gain to 0.3 to 2.2 dB, and a
+       wider switch trades R_on x C against the input; both are listed as ``ctle_hf_input_cap`` and
+       ``ctle_hf_cal_switch``. The return loss row holds.
    * - L8
      - Two scratch logs are committed, and ctle_hf repeats one segment thirty times.
      - low
@@ -225,7 +228,7 @@ the rows say what covers each finding now.
        mode, so cal trims the wrong offset.
      - medium
      - Shifters draw no net DC current from their input.
-     - ``ctle_mf_ac.sp`` and ``ctle_buf_ac.sp`` print the net input current (47 to 181 nA, equal on
+     - ``ctle_mf_ac.sp`` and ``ctle_buf_ac.sp`` print the net input current (57 to 181 nA, equal on
        both sides); ``ctle_hf_cal.sp`` prints the gate bias moving 1.4 mV at most between cal and
        normal mode. No mismatch sample was run.
    * - N5

@@ -232,9 +232,10 @@ close, and must fail DRC in `signoff/ctle_hf.toml`. No fault reruns the lane.
 
 `signoff/pending` lists every row and part of the specification that is not met or not built yet,
 with its reason, and CI prints it. In short: the IBIS and IBIS-AMI views, the logic's flow, the
-datasheet and the 17 dB lane bench are not built yet. The boost stage's input is 150 to 170 fF a side
-against its 100 fF budget, its cal switch's R_on x C_gate is 23 to 34 ps against 10 ps, and with the
-drawn stage extracted the whole CTLE's lowest 1 GHz gain is 4.2 dB at slow against the +6 dB budget.
+datasheet and the 17 dB lane bench are not built yet. The boost stage's input is 155 to 166 fF a side
+on the schematic (204 to 221 fF extracted) against its 100 fF budget, and its cal switch's R_on x C is
+21 to 30 ps against 10 ps; three recorded attempts at each (`doc/design_failures.md`) showed that the
+DC path's series cal switch can't meet both with the drawn stage's gain, short of a new topology.
 The slicer is still a double-tail latch, because three recorded StrongARM attempts missed, and it
 misses its 300 ps resolution time at slow. Its 7-bit trim folds back at the +-31/32 step and spans
 only +-35 mV at slow_cold. The interpolator's output is high for 45 % of the period at slow, and its

@@ -226,6 +226,12 @@ setting, and the log says so.
 
 ## Slicer
 
+**An 80 ps step cap lost one trip search.** To shorten CI the slicer bench's step cap went from 40 to
+80 ps, which gave the same trimmed offsets on twelve mismatch samples at slow and fast. In CI, tt sample
+10 found its coarse trip at 0 mV (12 of 24 cycles) and then no trip in the +-3 mV fine window (13 zeros of
+13): the two passes disagreed within 3 mV of the trip, which they did not with 40 ps. Fix:
+back to 40 ps.
+
 **StrongARM into the NAND latch did not resolve 5 or 50 mV at slow.** The input pair at vcm 0.58 V gives about 17 uA/um at slow, and the NAND gates loaded the latch so that precharge reset it before q changed. Fix: a double-tail core with buffered outputs and a NAND latch with weak keepers and direct pull-downs. Clock-to-q at 5 mV is still 339 ps at slow against 300 ps (three recorded tries: 412, 306 and 339 ps).
 
 **One sign switch per side left floating trim sources.** The trip point drifted 0.7 mV between cycles and +0 differed from -0. Fix: a decoded enable per unit.
