@@ -18,62 +18,59 @@ xsnk xp biasn vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .subckt ctle_mf inp inn outp outn vcm ibn vdd vss
 
 * source switches, on-level from the gate-drive loop
-* 12.5u: 25 times the replica's switch, as the stage is 24 times the replica; about 50 mV drop
-* at tt (von_n 0.79 V), 30 mV at the slow corners
-xswn srcn von_n vss vss sg13_lv_nmos w=12.5u l=0.13u ng=6 ad=2.375p as=3p pd=14.78u ps=19.55u
-* 25u: twice the nmos switch
-xswp srcp von_p vdd vdd sg13_lv_pmos w=25u l=0.13u ng=6 ad=4.75p as=6p pd=27.28u ps=36.21u
+* 20u: about 50 mV drop at tt (von_n 0.76 to 0.79 V), 30 mV at the slow corners
+xswn srcn von_n vss vss sg13_lv_nmos w=20u l=0.13u ng=10 ad=4.4p as=4.4p pd=28.4u ps=28.4u
+* 40u: twice the nmos switch
+xswp srcp von_p vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 ad=8.8p as=8.8p pd=56.8u ps=56.8u
 
 * gate level shifters
 * Every shifter has R_s = 20 kohm and C_s about six times the gate it drives, so the gm cells,
 * loads and correction inverters share one doublet and it cancels in the gain. The gm cells'
 * shifters have twice that, because Miller capacitance adds to their gates.
-xshinp inp inp_n inp_p shift_p shift_n vdd vss ctle_mf_shift cn=9.2u cp=13u $ gm cell gates, 127/254 fF
-xshinn inn inn_n inn_p shift_p shift_n vdd vss ctle_mf_shift cn=9.2u cp=13u $ gm cell gates, 127/254 fF
-xshldp loadp loadp_n loadp_p shift_p shift_n vdd vss ctle_mf_shift cn=3.5u cp=5.1u $ active-inductor gates, 18/39 fF
-xshldn loadn loadn_n loadn_p shift_p shift_n vdd vss ctle_mf_shift cn=3.5u cp=5.1u $ active-inductor gates, 18/39 fF
-xshshp shelfp shelfp_n shelfp_p shift_p shift_n vdd vss ctle_mf_shift cn=3u cp=4.2u $ shelf gates, 14/26 fF
-xshshn shelfn shelfn_n shelfn_p shift_p shift_n vdd vss ctle_mf_shift cn=3u cp=4.2u $ shelf gates, 14/26 fF
-xshcm ctrl ctrl_n ctrl_p shift_p shift_n vdd vss ctle_mf_shift cn=2.8u cp=4u $ four correction gates, 12/24 fF
+xshinp inp inp_n inp_p shift_p shift_n vdd vss ctle_mf_shift cn=10.6u cp=15u $ gm cell gates, 168/336 fF
+xshinn inn inn_n inn_p shift_p shift_n vdd vss ctle_mf_shift cn=10.6u cp=15u $ gm cell gates, 168/336 fF
+xshldp loadp loadp_n loadp_p shift_p shift_n vdd vss ctle_mf_shift cn=5u cp=7.2u $ active-inductor gates, 38/77 fF
+xshldn loadn loadn_n loadn_p shift_p shift_n vdd vss ctle_mf_shift cn=5u cp=7.2u $ active-inductor gates, 38/77 fF
+xshshp shelfp shelfp_n shelfp_p shift_p shift_n vdd vss ctle_mf_shift cn=4u cp=5.7u $ shelf gates, 24/48 fF
+xshshn shelfn shelfn_n shelfn_p shift_p shift_n vdd vss ctle_mf_shift cn=4u cp=5.7u $ shelf gates, 24/48 fF
+xshcm ctrl ctrl_n ctrl_p shift_p shift_n vdd vss ctle_mf_shift cn=4u cp=5.7u $ four correction gates, 24/48 fF
 
 * gm cells, crossed so that the stage does not invert differentially
-* 4.6u/9.2u: 2.3 units against 1.35 of load, +3 dB at DC and about +7 dB at 1 GHz. The width
-* holds the input at 37 to 43 fF a side, because the Miller capacitance grows with the gain and
-* every femtofarad here costs the drawn boost stage's output pole.
-xgmpn outp inn_n srcn vss sg13_lv_nmos w=4.6u l=0.13u ng=4 ad=0.874p as=1.219p pd=6.12u ps=9.02u
+* 6.1u/12.2u: 3 replica units against 2.6 of load, 0 dB at DC now that the loads sit behind the
+* same switches as the gm cells
+xgmpn outp inn_n srcn vss sg13_lv_nmos w=6.1u l=0.13u ng=4 ad=1.159p as=1.617p pd=7.62u ps=11.27u
 * pmos half of the gm cell, replica ratio 2
-xgmpp outp inn_p srcp vdd sg13_lv_pmos w=9.2u l=0.13u ng=4 ad=1.748p as=2.438p pd=10.72u ps=15.92u
-* 4.6u: matches xgmpn
-xgmnn outn inp_n srcn vss sg13_lv_nmos w=4.6u l=0.13u ng=4 ad=0.874p as=1.219p pd=6.12u ps=9.02u
-* 9.2u: matches xgmpp
-xgmnp outn inp_p srcp vdd sg13_lv_pmos w=9.2u l=0.13u ng=4 ad=1.748p as=2.438p pd=10.72u ps=15.92u
+xgmpp outp inn_p srcp vdd sg13_lv_pmos w=12.2u l=0.13u ng=4 ad=2.318p as=3.233p pd=13.72u ps=20.42u
+* 6.1u: matches xgmpn
+xgmnn outn inp_n srcn vss sg13_lv_nmos w=6.1u l=0.13u ng=4 ad=1.159p as=1.617p pd=7.62u ps=11.27u
+* 12.2u: matches xgmpp
+xgmnp outn inp_p srcp vdd sg13_lv_pmos w=12.2u l=0.13u ng=4 ad=2.318p as=3.233p pd=13.72u ps=20.42u
 
 * active-inductor loads
-* 1.6u/3.2u: 0.8 unit, the conductance left above the shelf
-xldpn outp loadp_n srcn vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u
+* 3.2u/6.4u: 1.6 units, the conductance left above the shelf
+xldpn outp loadp_n srcn vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.088p pd=3.96u ps=7.76u
 * pmos half of the load, replica ratio 2
-xldpp outp loadp_p srcp vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.088p pd=3.96u ps=7.76u
-* 1.6u: matches xldpn
-xldnn outn loadn_n srcn vss sg13_lv_nmos w=1.6u l=0.13u ng=2 ad=0.304p as=0.544p pd=2.36u ps=4.56u
-* 3.2u: matches xldpp
-xldnp outn loadn_p srcp vdd sg13_lv_pmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.088p pd=3.96u ps=7.76u
-* 12u: about 6.3 kohm against the smaller load gates, lifts the slow corner back to the shelf
-* at 1 GHz; more peaks the stage and moves the trained boost code down
-xrlp outp loadp vss rppd w=0.5u l=12u
-* 12u: matches xrlp
-xrln outn loadn vss rppd w=0.5u l=12u
+xldpp outp loadp_p srcp vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 ad=1.216p as=2.176p pd=7.16u ps=14.16u
+* 3.2u: matches xldpn
+xldnn outn loadn_n srcn vss sg13_lv_nmos w=3.2u l=0.13u ng=2 ad=0.608p as=1.088p pd=3.96u ps=7.76u
+* 6.4u: matches xldpp
+xldnp outn loadn_p srcp vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 ad=1.216p as=2.176p pd=7.16u ps=14.16u
+* 7u: about 3.7 kohm, lifts the slow corner back to the shelf at 1 GHz
+xrlp outp loadp vss rppd w=0.5u l=7u
+* 7u: matches xrlp
+xrln outn loadn vss rppd w=0.5u l=7u
 
 * shelf loads
 * The shelf inverters see their output through rf and a large gate capacitor, so they load
 * the output only below the zero near 30 MHz. Their share of the load conductance sets the shelf.
-* 1.1u/2.2u: 0.69 of the load above, a 2.5 to 3.1 dB shelf over the crossings
-xshpn outp shelfp_n srcn vss sg13_lv_nmos w=1.1u l=0.13u ad=0.374p as=0.374p pd=2.88u ps=2.88u
+* 2u/4u: 0.62 of the load above, a 3 dB shelf
+xshpn outp shelfp_n srcn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * pmos half, replica ratio 2
-xshpp outp shelfp_p srcp vdd sg13_lv_pmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u
-* 1.1u: matches xshpn
-xshnn outn shelfn_n srcn vss sg13_lv_nmos w=1.1u l=0.13u ad=0.374p as=0.374p pd=2.88u ps=2.88u
-* 2.2u: matches xshpp
-xshnp outn shelfn_p srcp vdd sg13_lv_pmos w=2.2u l=0.13u ad=0.748p as=0.748p pd=5.08u ps=5.08u
+xshpp outp shelfp_p srcp vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* 2u: matches xshpn
+xshnn outn shelfn_n srcn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 4u: matches xshpp
+xshnp outn shelfn_p srcp vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * 38u: about 19 kohm, large against the output so the shelf height stays a gm ratio
 xrfp outp shelfp vss rppd w=0.5u l=38u
 * 38u: matches xrfp
@@ -82,15 +79,14 @@ xrfn outn shelfn vss rppd w=0.5u l=38u
 xcs shelfp shelfn cap_cmim w=9.3u l=9.3u
 
 * common-mode control inverters
-* 0.5u/1u: a quarter unit, which holds the output CM within a few mV. Half a unit against the
-* lighter load doubled the CM loop gain and left 21 deg of margin at slow_cold.
-xcmpn outp ctrl_n srcn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* 1u/2u: half a unit, enough reach to hold the output CM within a few mV
+xcmpn outp ctrl_n srcn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * pmos half, replica ratio 2
-xcmpp outp ctrl_p srcp vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 0.5u: matches xcmpn
-xcmnn outn ctrl_n srcn vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* 1u: matches xcmpp
-xcmnp outn ctrl_p srcp vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xcmpp outp ctrl_p srcp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 1u: matches xcmpn
+xcmnn outn ctrl_n srcn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 2u: matches xcmpp
+xcmnp outn ctrl_p srcp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * output common-mode sense
 * 57u: about 29 kohm a side, under 2 % of gain lost
@@ -119,7 +115,7 @@ xelo error mirror vdd vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8
 xgn ctrl error vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * pmos half, replica ratio 2
 xgp ctrl error vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* 7u x 7u: 74 fF Miller capacitor, loop crossover 26 to 41 MHz with 58 to 77 deg margin
+* 7u x 7u: 74 fF Miller capacitor, loop crossover 23 to 53 MHz with 57 to 76 deg margin
 xcm ctrl error cap_cmim w=7u l=7u
 
 **** gate-drive loop (begin) ****
@@ -127,15 +123,14 @@ xcm ctrl error cap_cmim w=7u l=7u
 * the current I_u of xdrv. I_u sets von_n through a long diode and, above the knee, the shift
 * current I_s = 0.75 I_u - I_knee. von_p follows from a replica inverter balanced at vcm.
 
-* reference, 12 uA
-* 2.4u/1u: 0.6 times ibn, the replica's share of the tt target. A higher density bought little
-* bandwidth and left the balance loop without range at tt.
-xref sense ibn vss vss sg13_lv_nmos w=2.4u l=1u ad=0.816p as=0.816p pd=5.48u ps=5.48u
+* reference, 11 uA
+* 2.2u/1u: 0.55 times ibn, the replica's share of the tt target
+xref sense ibn vss vss sg13_lv_nmos w=2.2u l=1u ad=0.748p as=0.748p pd=4.88u ps=4.88u
 
-* replica gm cell, 1/24 of the stage's NMOS width
+* replica gm cell, 1/38 of the stage's NMOS width
 * 0.65u: same length and switch density as the stage, gate shifted off vcm by its own string
 xrep rep_d rep_g rep_s vss sg13_lv_nmos w=0.65u l=0.13u ad=0.221p as=0.221p pd=2.0u ps=2.0u
-* 0.5u: 1/25 of xswn
+* 0.5u: 1/40 of xswn
 xreps rep_s von_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * 2.6u/0.5u diode: holds rep_d near the stage's output level
 xrepl rep_d rep_d vdd vdd sg13_lv_pmos w=2.6u l=0.5u ad=0.884p as=0.884p pd=5.88u ps=5.88u
@@ -153,12 +148,12 @@ xrsnk rep_x shift_n vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps
 xcc sense vdd cap_cmim w=58u l=58u
 
 * control current u
-* 2u/1u: I_u of about 4 to 11 uA over the corners
+* 2u/1u: I_u of about 3 to 11 uA over the corners
 xdrv von_n sense vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * nmos switch on-level
-* 0.5u/4u diode: von_n about 0.79 V at the tt value of I_u (7 uA) and 0.92 to 0.96 V at the slow
-* corners; it falls to 0.65 to 0.67 V where the switches limit
+* 0.5u/4u diode: von_n about 0.77 V at the tt value of I_u (6 to 7 uA) and 0.9 V at the slow
+* corners; it falls to 0.6 to 0.66 V where the switches limit
 xlimn von_n von_n vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * pmos switch on-level

@@ -150,8 +150,8 @@ the rows say what covers each finding now.
      - ctle_hf and ctle_mf within 1 dB of linear; the model applies ctle_buf's measured large-signal
        transfer after the linear response.
      - ``benches/unit/ctle_hf_thd.sp`` (code 15, 800 mVppd: 0.25 to 0.43 dB from linear at the seven
-       corners, schematic) and ``benches/unit/ctle_compression.sp`` (ctle_mf 0.19 to 0.46 dB at tt, slow
-       and fast after its gain was raised, ctle_buf compresses); ``model_match`` at every corner.
+       corners, schematic) and ``benches/unit/ctle_compression.sp`` (ctle_mf 0.11 to 0.22 dB, ctle_buf's
+       1 dB point 914 to 1067 mVppd); ``model_match`` at every corner.
    * - L4
      - The slicer is a double-tail latch, not the StrongARM that the specification names, and takes
        339 ps at slow for 5 mV.
@@ -228,7 +228,7 @@ the rows say what covers each finding now.
        mode, so cal trims the wrong offset.
      - medium
      - Shifters draw no net DC current from their input.
-     - ``ctle_mf_ac.sp`` and ``ctle_buf_ac.sp`` print the net input current (57 to 181 nA, equal on
+     - ``ctle_mf_ac.sp`` and ``ctle_buf_ac.sp`` print the net input current (47 to 181 nA, equal on
        both sides); ``ctle_hf_cal.sp`` prints the gate bias moving 1.4 mV at most between cal and
        normal mode. No mismatch sample was run.
    * - N5

@@ -235,7 +235,10 @@ with its reason, and CI prints it. In short: the IBIS and IBIS-AMI views, the lo
 datasheet and the 17 dB lane bench are not built yet. The boost stage's input is 155 to 166 fF a side
 on the schematic (204 to 221 fF extracted) against its 100 fF budget, and its cal switch's R_on x C is
 21 to 30 ps against 10 ps; three recorded attempts at each (`doc/design_failures.md`) showed that the
-DC path's series cal switch can't meet both with the drawn stage's gain, short of a new topology.
+DC path's series cal switch can't meet both with the drawn stage's gain, short of a new topology. With
+the drawn stage extracted the whole CTLE's lowest 1 GHz gain is 4.2 dB at slow against the +6 dB budget;
+the one mid-band attempt of three that reached 7.1 dB moved tt's trained code below 4 and the fast
+model error to 19 %, so it was not adopted.
 The slicer is still a double-tail latch, because three recorded StrongARM attempts missed, and it
 misses its 300 ps resolution time at slow. Its 7-bit trim folds back at the +-31/32 step and spans
 only +-35 mV at slow_cold. The interpolator's output is high for 45 % of the period at slow, and its

@@ -131,20 +131,18 @@ Fix: 12 uA loop reference in ctle_buf (2.8 GHz or more with real slicers) and th
 block's own route inside the 120 fF budget.
 
 **The drawn boost stage's output wiring cost 2 dB at 1 GHz.** With ctle_hf extracted (49 to 50 fF of wire
-on each output) the whole CTLE's lowest 1 GHz gain fell to 4.2 dB at slow against +6. Halving only
-ctle_mf's loads raised its gain, but the Miller capacitance took its input from 43.8 to 48 fF and gave
-back 0.2 to 0.35 dB at ctle_hf's output; wider gm cells at the old current density did no better. Fix:
-gain from the load ratio, with narrower gm cells (4.6u/9.2u against 1.6u/3.2u active-inductor loads with
-6.3 kohm, shelf loads 1.1u/2.2u), so the input fell to 38 to 41 fF and the lowest 1 GHz gain rose to
-7.1 dB at slow extracted. The ctle_mf and ctle_buf cascade's -3 dB fell from 2.7 to 2.1 GHz at slow.
-
-**The lighter mid-band stage's CM loop had 21 deg at slow_cold.** Half-unit correction inverters
-doubled the loop gain against the lighter load. Fix: quarter-unit inverters (0.5u/1u), 58 to 77 deg.
-
-**A narrower mid-band stage behind the old switches ran hot at ff_wcs.** Its current reached 1.19 times
-tt behind 20u/40u source switches. Fix: switches scaled with the stage (12.5u/25u, 25 times the
-replica's), 1.09 times tt. A 16 uA replica reference left the balance loop no range at tt and gained
-0.1 GHz, so the reference is 12 uA.
+on each output) the whole CTLE's lowest 1 GHz gain fell to 4.2 dB at slow against +6. Three attempts on
+ctle_mf, recorded. (1) Halving only its loads raised its gain, but the Miller capacitance took its input
+from 43.8 to 48 fF and gave back 0.2 to 0.35 dB at ctle_hf's output. (2) Wider gm cells at the old
+current density gave no more whole-CTLE gain, for the same reason. (3) Gain from the load ratio with
+narrower gm cells (4.6u/9.2u against 1.6u/3.2u active-inductor loads with 6.3 kohm, shelf loads
+1.1u/2.2u, quarter-unit correction inverters for the CM loop, 12.5u/25u switches) gave 7.1 dB at slow
+extracted with a 38 to 41 fF input. In CI (commit 3251cd3) the lane then met every row, but the stage now
+peaks near 1 GHz itself, so the logic trained to code 3 at tt, below the 4 to 11 that leaves range for
+shorter channels, and the model's eye at fast ran 19.0 % over the lane's against a 20 % limit (539
+against 453 mVppd), because ctle_mf compresses 0.46 dB at fast and the model applies only ctle_buf's
+large-signal transfer. Not adopted: ctle_mf stays as it was and `ctle_gain_1g` is listed. A later
+attempt needs the gain without ctle_mf's own peak, or the model taking ctle_mf's transfer too.
 
 **The first drawing of the boost stage lost 5 to 6 dB of peaking.** Its outputs ran on 0.5 um-pitch
 channel tracks past every band (365 fF on outp, then 121 fF after moving them next to the devices at
