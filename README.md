@@ -28,23 +28,23 @@ the other leaves as schematics and their estimated wire loads), schematic (trans
 ngspice 45), model (the link model built from the same corner's ngspice runs) or RTL (the logic in
 Icarus). Every bench that simulates the CTLE uses the extracted boost stage, and signoff reports these
 rows as met on the schematic because the other leaves are not drawn yet. Every figure comes from
-`signoff run signoff/catrx.toml` inside `.ci/run` on a clean clone of commit e486e16, through the
+`signoff run signoff/catrx.toml` inside `.ci/run` on a clean clone of commit 1e1e8d0, through the
 bench named in the last column. Blank cells are corners where signoff does not run that row. In that
-run the specification's items ended 19 of 27 passed (3096 s), every miss on the pending list.
+run the specification's items ended 19 of 27 passed (1786 s), every miss on the pending list.
 
 | figure | tt | slow | fast | limit | run, tag |
 |---|---|---|---|---|---|
 | bit errors, PRBS7 through the 14 dB channel, logic's codes | 0 | 0 | 0 | 0 | `lane`, extracted |
-| bits compared after 64 warm-up UI | 128 | 136 | 136 | >= 127 | `lane`, extracted |
-| eye height at the slicer inputs (mVppd) | 352 | 268 | 361 | >= 70 at slow | `lane`, extracted |
+| bits compared after 32 warm-up UI | 128 | 136 | 136 | >= 127 | `lane`, extracted |
+| eye height at the slicer inputs (mVppd) | 351 | 267 | 364 | >= 70 at slow | `lane`, extracted |
 | eye width at the slicer inputs (UI) | 0.88 | 0.81 | 0.86 | >= 0.40 at slow | `lane`, extracted |
 | receiver energy (pJ/bit) | 3.16 | 2.68 | 3.86 | <= 15 at tt | `lane`, extracted |
-| mean differential at the slicer inputs (mV) | 2.8 | 2.6 | 2.7 |  | `lane`, extracted |
-| clock duty of clk_rx (%) | 50.16 | 50.19 | 50.31 | 50 +-0.5 | `lane`, schematic |
+| mean differential at the slicer inputs (mV) | 2.4 | 2.4 | 2.3 | | `lane`, extracted |
+| clock duty of clk_rx (%) | 50.18 | 50.18 | 50.34 | 50 +-0.5 | `lane`, schematic |
 | CTLE code the logic found | 4 | 4 | 5 | 4 to 11 (plan) | `lane`, model and RTL |
-| data interpolator code the logic found | 61 | 46 | 6 |  | `lane`, model and RTL |
-| model eye height on the same codes (mVppd) | 353 | 286 | 387 |  | `lane`, model |
-| model eye against the transistor lane (%) | 0.3 | 6.8 | 7.1 | <= 20 | `lane`, model and extracted |
+| data interpolator code the logic found | 61 | 46 | 6 | | `lane`, model and RTL |
+| model eye height on the same codes (mVppd) | 353 | 286 | 387 | | `lane`, model |
+| model eye against the transistor lane (%) | 0.5 | 7.2 | 6.4 | <= 20 | `lane`, model and extracted |
 | JTOL at 2 MHz, 200 ppm, 1e6 bits a point (UIpp) | 0.67 | 0.58 | 0.70 | >= 0.3 (0.5 stretch) | `model`, model |
 | loop dither at 200 ppm, no SJ (codes pp) | 4.1 | 4.0 | 5.7 | +-2.5 codes (plan) | `model`, model |
 | slicer trim LSB measured for the model (mV) | 1.83 | 1.68 | 1.89 | <= 2 (plan) | `model`, schematic |
@@ -244,12 +244,12 @@ misses its 300 ps resolution time at slow. Its 7-bit trim folds back at the +-31
 only +-35 mV at slow_cold. The interpolator's output is high for 45 % of the period at slow, and its
 DNL misses 0.5 LSB at the fast corners. Every locked row of both blocks is met.
 
-`.ci/run` took 74 minutes on commit e486e16 against its 60-minute limit. The specification's phase
-took 52 minutes, against 23 before the CTLE rework: the three lanes now simulate the larger CTLE with
-its extracted boost stage (transients of 20, 18 and 33 minutes at tt, slow and fast), and two crossing
-lanes ran beside that run on the same 8 cores. The faults took 19 minutes and the boost stage's own
-sign-off under 2. No run on an otherwise idle machine has been made since, so the time is listed
-(`ci_time` in `signoff/pending`).
+`.ci/run` took 49 minutes on a clean clone of commit 1e1e8d0: the specification's phase 30 minutes
+(lane transients of 14, 14 and 17 minutes at tt, slow and fast), the faults 17 minutes and the boost
+stage's own sign-off under 2. Two crossing lanes ran beside the last 10 minutes of the faults. The lane's transient had grown
+to 33 minutes at fast, where KLU found no operating point and the sparse solver took over. A 1 Tohm
+shunt on every node now lets KLU converge at every corner, and the eye window starts after 32
+warm-up UI instead of 64, because the lanes settle within 16.
 
 Design notes live in `doc/`: `design_review.rst` (the reviews' failing cases and what covers them),
 `design_failures.md` (what did not work while the lane was built, with cause and fix) and

@@ -21,7 +21,11 @@ before.
 `make crossed-corners` runs each deck of the tables below at tt and at the four crossings through
 `tools/ngrun`, then the trained lane at slow_cold and fast_hot (`benches/lane.py --stage lane`, which
 measures the blocks at that crossing, trains the logic on the model and runs the transistor lane on
-the codes it found). Each ngspice run is a single process with `num_threads=1` in its own folder
+the codes it found). The lanes simulate the drawn boost stage: the target first runs
+`signoff run signoff/ctle_hf.toml` (`make ctle-hf-extracted`), and the script hands the lane a netlist
+of the leaves' schematics with ctle_hf's extracted netlist in place of its own (`--netlist`,
+`build/cross_lane/cells-CORNER.spice`). Without that extraction the lanes stop with an error that
+names the step. Each ngspice run is a single process with `num_threads=1` in its own folder
 (`build/crossed/DECK-CORNER`, lanes in `build/cross_lane/CORNER` with an eye plot beside them), four at
 once by default, and no run has a time-out. The script prints a line as each run starts and ends,
 then writes `build/crossed/figures.json` and `build/crossed/table.md`. A missing figure, a crash or an
@@ -35,7 +39,8 @@ run one deck at one crossing by hand:
 
 ```
 tools/ngrun benches/unit/ctle_buf_ac.sp --corner slow_cold --dir build/crossed/ctle_buf_ac-slow_cold
-python3 benches/lane.py --stage lane --corner slow_cold --dir build/cross_lane/slow_cold
+python3 benches/lane.py --stage lane --corner slow_cold --dir build/cross_lane/slow_cold \
+    --netlist build/cross_lane/cells-slow_cold.spice
 ```
 
 ## Decks
