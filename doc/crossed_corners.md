@@ -117,19 +117,22 @@ through the 14 dB channel on the codes it found:
 | model eye against the lane (%) | 5.1 | 1.7 | <= 20 | yes |
 | receiver energy (pJ/bit) | 2.62 | 3.30 | <= 15 | yes |
 
-The same two lanes were run again with the drawn boost stage: its netlist extracted by signoff from
-`make layout` (Magic, capacitance only, `build/signoff/ctle_hf/netlists/ctle_hf.spice`) in place of its
-schematic, the other leaves as schematics, through `SIGNOFF_NETLIST` on `benches/lane.py` outside
-signoff (2026-12-20, while `.ci/run` shared the machine):
+The same two lanes were run again with the drawn boost stage, through the script's own path (its
+netlist extracted by signoff from `make layout`, Magic, capacitance only, in place of its schematic, the
+other leaves as schematics): `tools/crossed_corners --decks ctle_stages --corners slow_cold,fast_hot`
+on 2026-12-20, with the lane's KLU node shunt and 32 warm-up UI, while the last fault of `.ci/run`
+shared the machine. The same lanes run by hand through `SIGNOFF_NETLIST` before those two lane changes
+gave the same codes and eyes within 1 mVppd, and `ctle_stages` in the same call printed the figures of
+the first table again at tt, slow_cold and fast_hot.
 
 | figure | slow_cold | fast_hot | limit or budget | works |
 |---|---|---|---|---|
 | CTLE code the logic found | 4 | 4 | 4 to 11 | yes, at the low end |
 | data interpolator code | 40 | 4 | | printed |
 | bit errors / bits compared | 0 / 128 | 0 / 128 | 0 | yes |
-| eye height at the slicer inputs (mVppd) | 288 | 248 | >= 70 | yes |
+| eye height at the slicer inputs (mVppd) | 289 | 248 | >= 70 | yes |
 | eye width (UI) | 0.81 | 0.81 | >= 0.40 | yes |
-| model eye against the lane (%) | 4.2 | 11.1 | <= 20 | yes |
+| model eye against the lane (%) | 4.0 | 10.9 | <= 20 | yes |
 | receiver energy (pJ/bit) | 2.62 | 3.23 | <= 15 | yes |
 
 ![Eye at the slicer inputs, slow_cold, extracted boost stage](eye_slow_cold.png)
@@ -137,7 +140,9 @@ signoff (2026-12-20, while `.ci/run` shared the machine):
 With the extracted stage the logic trains to code 4 or 5 at every corner and crossing, the low end of
 the 4 to 11 range, because the drawn outputs' wiring takes about 2 dB of the boost at 1 GHz. The
 whole CTLE's lowest gain at 1 GHz is 4.2 dB at slow extracted (`ctle` bench), against the +6 dB budget,
-which the schematic meets at every crossing (listed as `ctle_gain_1g`).
+which the schematic meets at every crossing (listed as `ctle_gain_1g`). Of three recorded attempts on
+ctle_mf, the one that reached 7.1 dB trained tt to code 3 and took the fast model error to 19 %, so it
+was not adopted (`doc/design_failures.md`).
 
 
 ## Results of the first CTLE
