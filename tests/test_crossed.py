@@ -217,3 +217,10 @@ def test_lane_netlist_swaps_in_the_extracted_leaf(tmp_path):
 def test_lane_netlist_without_the_extraction_names_the_step(tmp_path):
     with pytest.raises(FileNotFoundError, match="signoff run signoff/ctle_hf.toml"):
         crossed.lane_netlist(tmp_path / "cells.spice", {"ctle_hf": tmp_path / "absent.spice"})
+
+
+def test_lane_netlist_names_a_missing_schematic_as_such(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "ROOT", tmp_path)
+    with pytest.raises(FileNotFoundError, match="schematic .* is missing") as error:
+        crossed.lane_netlist(tmp_path / "cells.spice", {})
+    assert "signoff run" not in str(error.value)
