@@ -172,6 +172,11 @@ seeded noise sources should confirm the first-stage figure before clk_rx is chan
 
 ## Lane bench
 
+**The lane at fast lost KLU and ran 33 minutes.** KLU met a singular matrix at a PSP noise node in the
+deserialiser and no stepping recovered at fast, so the sparse solver ran the transient, and `.ci/run`
+took 74 minutes. Fix: a 1 Tohm shunt on every node (`rshunt=1e12`) in the first solver setting, 21
+minutes at fast with the eye 0.2 mV apart, and a 32 UI warm-up after the lanes were seen to settle in 16.
+
 **Differential AC source drove common mode.** `ac -0.5 180` is +0.5, so both TX sides moved together and the CTLE scan saw no signal. Fix: `ac 0.5 180` on the negative side.
 
 **Stand-in lane stalled on an ideal test channel.** A temporary channel of ideal `T` lines with short delays and a stand-in deserialiser of XSPICE flops ran more than 12 minutes for 16 ns, with time steps shrinking. The transistor lane on the same ideal channel needed 6.6 Newton iterations per step against 2.2 on the ladder channel. Fix: the lane always runs on the generated ladder channel.
