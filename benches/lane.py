@@ -538,6 +538,16 @@ def main():
         from model import eye as model_eye
         figures["model_error_pct"] = model_eye.model_error_pct(figures["model_eye_height_mv"],
                                                                figures["eye_height_mv"])
+    if args.codes == "train":
+        try:
+            ami = ami_eye(lane, lane.workdir / "model", controls["ctle_code"], bits)
+        except Exception as error:  # noqa: BLE001 - any failure of the AMI run leaves the figure unprinted
+            print(f"lane: no AMI eye and no ami_error_pct: {type(error).__name__}: {error}", flush=True)
+        else:
+            from model import eye as model_eye
+            figures["ami_eye_height_mv"] = ami["height"] * 1e3
+            figures["ami_error_pct"] = model_eye.model_error_pct(figures["ami_eye_height_mv"],
+                                                                 figures["eye_height_mv"])
     if "model_aperture_ps" in figures:
         from model import eye as model_eye
         instants = np.array(result["clock_edges"]) + figures["model_aperture_ps"] * 1e-12
@@ -553,6 +563,51 @@ def main():
     if args.plot:
         plot_eye(result["wave"], result["eye"], result["window"], args.plot,
                  f"{title}, " + ("schematic" if netlist is None else f"leaves from {pathlib.Path(netlist).name}"))
+
+
+# AMI run: 32 samples a UI over a 128 ns channel record
+AMI_SAMPLES_PER_UI = 32
+AMI_CHANNEL_POINTS = 8192
+
+
+def tx_wave(bits, dt):
+    """The bench TX's differential EMF, linear TX_EDGE edges, bit k from k UI, sampled every dt."""
+    time = np.arange(int(round(len(bits) * UI / dt))) * dt
+    levels = (2.0 * np.asarray(bits, dtype=float) - 1.0) * TX_EMF / 2
+    index = np.minimum((time / UI).astype(int), len(bits) - 1)
+    previous = np.concatenate([[levels[0]], levels[:-1]])[index]
+    ramp = np.clip((time - index * UI) / TX_EDGE, 0.0, 1.0)
+    return previous + (levels[index] - previous) * ramp
+
+
+def ami_eye(lane, model_dir, ctle_code, bits):
+    """Eye of the AMI model built from this run's tables, on the pad wave of the bench's TX and channel.
+
+    The model's CDR is left off, because the eye is measured over every phase as in the lane.
+    """
+    from ami import make_tables
+    from ami import run as ami_run
+    from model import measure_blocks
+
+    folder = lane.workdir / "ami"
+    folder.mkdir(parents=True, exist_ok=True)
+    tables_cpp, ami_file = folder / "tables.cpp", folder / "catrx_rx.ami"
+    make_tables.write(tables_cpp, {lane.corner: model_dir}, ami_file)
+    library = ami_run.build(folder / "libcatrx_rx.so", tables=tables_cpp)
+
+    # channel into the front end's own input impedance at this code, as an IBIS tool hands it over
+    front = np.load(model_dir / "frontend.npz")
+    dt = UI / AMI_SAMPLES_PER_UI
+    response = measure_blocks.pad_response(front["freq_hz"], front["z_in_ohm"][ctle_code],
+                                           measure_blocks.channel_length(lane.channel))
+    channel = measure_blocks.impulse_response(response, dt, AMI_CHANNEL_POINTS)
+    emf = tx_wave(bits, dt)
+    pad = np.convolve(emf, channel)[:emf.size] * dt
+
+    session = ami_run.Session(channel, dt, library_path=library, ami_file=ami_file, corner=lane.corner,
+                              ctle_code=ctle_code, cdr=False)
+    out, _ = session.get_wave(pad)
+    return ami_run.eye(out, bits, UI, dt, delay_s=lane.channel_info["flight_time_s"])
 
 
 def sampling_figures(where, prefix=""):

@@ -377,16 +377,36 @@ def channel_length(name=CHANNEL):
     return float(json.loads(info.read_text())["length_m"])
 
 
-def combined_response(freq, h_fe, z_in, length):
-    """Slicer input per volt of differential EMF: channel S-parameters into the front end's input."""
+def pad_response(freq, z_in, length):
+    """Differential pad voltage per volt of differential EMF: channel S-parameters into the front end's input."""
     def response(f):
         f = np.asarray(f, dtype=float)
         s = stripline.channel_network(length, f, rx_pad=False).s
         z_leg = interpolate_response(freq, z_in, f) / 2
         gamma = (z_leg - stripline.PORT_OHM) / (z_leg + stripline.PORT_OHM)
-        pad = 0.5 * s[:, 1, 0] * (1 + gamma) / (1 - s[:, 1, 1] * gamma)
-        return pad * interpolate_response(freq, h_fe, f)
+        return 0.5 * s[:, 1, 0] * (1 + gamma) / (1 - s[:, 1, 1] * gamma)
     return response
+
+
+def combined_response(freq, h_fe, z_in, length):
+    """Slicer input per volt of differential EMF: channel S-parameters into the front end's input."""
+    pad = pad_response(freq, z_in, length)
+
+    def response(f):
+        f = np.asarray(f, dtype=float)
+        return pad(f) * interpolate_response(freq, h_fe, f)
+    return response
+
+
+def impulse_response(response, dt, points):
+    """Impulse response (per second) on points samples dt apart, by inverse FFT of a response callable.
+
+    The DC bin takes the real part at a thousandth of the bin spacing, as in pulse.pulse_response.
+    """
+    frequency = np.arange(points // 2 + 1) / (points * dt)
+    spectrum = np.concatenate([np.asarray(response(np.array([frequency[1] * 1e-3]))).real,
+                               np.asarray(response(frequency[1:]))])
+    return np.fft.irfft(spectrum, n=points) / dt
 
 
 def measure_frontend(setup, load_f):
