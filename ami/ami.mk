@@ -1,11 +1,13 @@
 # IBIS-AMI receiver model: tables and shared library
 
 AMI_TABLES ?= ami/tables.cpp
+# the shipped parameter file sits beside the IBIS file that names it; any other set keeps its own beside its tables
+AMI_PARAMS ?= $(if $(filter ami/tables.cpp,$(AMI_TABLES)),ibis/catrx_rx.ami,$(dir $(AMI_TABLES))catrx_rx.ami)
 AMI_SO     ?= build/ami/libcatrx_rx.so
 AMI_CXX    ?= g++
 AMI_FLAGS  := -std=c++17 -O2 -fPIC -shared -Wall -Wextra
 
-.PHONY: ami ami-tables
+.PHONY: ami ami-tables kit
 
 ami: $(AMI_SO)
 
@@ -21,4 +23,9 @@ ami-tables: venv
 	  echo "ami-tables: name the model run folders, as AMI_TT=DIR AMI_SLOW=DIR AMI_FAST=DIR"; exit 1; \
 	fi
 	$(PYTHON) ami/make_tables.py $(if $(AMI_TT),--tt $(AMI_TT)) $(if $(AMI_SLOW),--slow $(AMI_SLOW)) \
-	  $(if $(AMI_FAST),--fast $(AMI_FAST)) --out $(AMI_TABLES) --ami $(dir $(AMI_TABLES))catrx_rx.ami
+	  $(if $(AMI_FAST),--fast $(AMI_FAST)) --out $(AMI_TABLES) --ami $(AMI_PARAMS)
+
+# the board team's folder: IBIS file, AMI parameter file and the library side by side
+KIT ?= build/kit/catrx
+kit: venv $(AMI_SO)
+	$(PYTHON) ibis/kit.py --library $(AMI_SO) --out $(KIT)

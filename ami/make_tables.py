@@ -16,6 +16,7 @@ from model import tables as table_set  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 TABLES_CPP = ROOT / "ami" / "tables.cpp"
+SHIPPED_AMI = ROOT / "ibis" / "catrx_rx.ami"
 ROOT_NAME = "catrx_rx"
 
 # The step response is kept, not the impulse, so that any simulator step takes its impulse as
@@ -287,7 +288,7 @@ def main(argv=None):
     for corner in CORNERS:
         parser.add_argument(f"--{corner}", metavar="DIR", help=f"model run folder of the {corner} corner")
     parser.add_argument("--out", default=str(TABLES_CPP), help="tables source to write")
-    parser.add_argument("--ami", default=None, help="parameter file to write (catrx_rx.ami beside --out)")
+    parser.add_argument("--ami", default=None, help="parameter file to write (ibis/catrx_rx.ami for the shipped tables, else beside --out)")
     args = parser.parse_args(argv)
     folders = {corner: getattr(args, corner) for corner in CORNERS if getattr(args, corner)}
     if not folders:
@@ -297,7 +298,8 @@ def main(argv=None):
         parser.error(f"{display_path(TABLES_CPP)} holds every corner, and {missing} is not given; "
                      "write a partial set elsewhere with --out (AMI_TABLES= with make)")
     try:
-        ami_path = args.ami or pathlib.Path(args.out).parent / f"{ROOT_NAME}.ami"
+        shipped = pathlib.Path(args.out).resolve() == TABLES_CPP
+        ami_path = args.ami or (SHIPPED_AMI if shipped else pathlib.Path(args.out).parent / f"{ROOT_NAME}.ami")
         write(args.out, folders, ami_path=ami_path)
     except TablesError as error:
         print(f"make_tables: error: {error}", file=sys.stderr)

@@ -16,7 +16,7 @@ AMI_DIR = ROOT / "ami"
 SOURCE = AMI_DIR / "catrx_rx.cpp"
 HEADER = AMI_DIR / "tables.h"
 TABLES_CPP = AMI_DIR / "tables.cpp"
-AMI_FILE = AMI_DIR / "catrx_rx.ami"
+AMI_FILE = ROOT / "ibis" / "catrx_rx.ami"
 LIBRARY = ROOT / "build" / "ami" / "libcatrx_rx.so"
 CXX = "g++"
 CXX_FLAGS = ["-std=c++17", "-O2", "-fPIC", "-shared", "-Wall", "-Wextra"]

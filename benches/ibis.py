@@ -7,7 +7,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from ibis import ibsfile, sweep  # noqa: E402
+from ami import run as ami_run  # noqa: E402
+from ibis import ibsfile, kit, sweep  # noqa: E402
 
 SHIPPED = ROOT / "ibis" / "catrx.ibs"
 
@@ -53,6 +54,14 @@ def main(argv=None):
     print(f"parse_errors = {len(errors)}", flush=True)
     if shipped is None:
         sys.exit("ibis: the shipped file can't be read, so its columns can't be checked")
+
+    # build the AMI library, put it beside copies of the two files and load that folder
+    try:
+        library = ami_run.build(workdir / "ami" / ibsfile.AMI_LIBRARY)
+        session = kit.load(kit.assemble(workdir / "kit", library), corner=args.corner)
+    except (kit.KitError, ami_run.AmiError, FileNotFoundError) as err:
+        sys.exit(f"ibis: the IBIS and AMI folder does not load: {err}")
+    print(f"ibis: the folder's AMI receiver initialises: {session.message}", flush=True)
 
     # sweep the pads afresh
     try:

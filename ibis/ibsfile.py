@@ -16,6 +16,11 @@ VOLTAGE_RANGE = (1.2, 1.14, 1.26)
 TEMPERATURE_RANGE = (25, 125, -40)
 CORNERS = ("tt", "slow", "fast")
 
+# AMI receiver, shipped beside this file
+AMI_PLATFORM = "Linux_gcc_64"
+AMI_LIBRARY = "libcatrx_rx.so"
+AMI_PARAMETERS = "catrx_rx.ami"
+
 # Half the 70 mVppd eye that the slicers need, taken at the pads without the CTLE's gain
 VDIFF = 0.035
 
@@ -90,7 +95,9 @@ def write(models, netlist_note, generator):
         "POWER clamp, so a single-ended sweep of the model gives the sweep back.",
         f"The C_comp is the capacitance per pad at {sweep.CCOMP_FREQUENCY / 1e9:g} GHz, from the admittance of each pad",
         "under a differential AC drive at the operating point. Both pads' figures are averaged.",
-        "No algorithmic model is given yet.",
+        f"The algorithmic model ({AMI_PARAMETERS}, built as {AMI_LIBRARY} for 64-bit Linux) takes the",
+        "differential pad voltage with this file's load on it, and holds the CTLE, ctle_buf and the",
+        "clock recovery of the lane's logic. It must sit in this file's folder.",
         "",
         f"[Component]     {COMPONENT}",
         "[Manufacturer]  catrx",
@@ -131,6 +138,10 @@ def write(models, netlist_note, generator):
     for k, voltage in enumerate(sweep.power_voltages()):
         lines.append(row(f"{voltage:.2f}", [models[corner]["power"][k] for corner in CORNERS]))
     lines += [
+        "",
+        "[Algorithmic Model]",
+        f"Executable  {AMI_PLATFORM}  {AMI_LIBRARY}  {AMI_PARAMETERS}",
+        "[End Algorithmic Model]",
         "",
         f"[Model]         {SERIES_MODEL}",
         "Model_type      Series",
@@ -385,6 +396,12 @@ def load(path):
     r_series = triple(line_number, rest.split(), "[R Series]")
     if not all(math.isfinite(r) and r > 0 for r in r_series):
         raise IbisFileError(f"line {line_number}: [R Series] must be three positive resistances: {r_series}")
+
+    # check the algorithmic model
+    executables = [(ex.os, ex.bits, ex.dll, ex.ami) for ex in loaded.get_model(MODEL).ami_executables]
+    if executables != [("linux", "64", AMI_LIBRARY, AMI_PARAMETERS)]:
+        raise IbisFileError(f"{path}: [Model] {MODEL} must name one [Algorithmic Model] executable, "
+                            f"{AMI_PLATFORM} {AMI_LIBRARY} {AMI_PARAMETERS}; pyibis-ami reads {executables}")
 
     if not re.search(r"^\[End\]", text, re.MULTILINE | re.IGNORECASE):
         raise IbisFileError(f"{path}: [End] is missing")

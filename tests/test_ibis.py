@@ -1,6 +1,7 @@
 """IBIS file, its loader and its comparison"""
 import pathlib
 import re
+import shutil
 import sys
 
 import numpy as np
@@ -19,9 +20,12 @@ def shipped_text():
     return SHIPPED.read_text()
 
 
-def garbled(tmp_path, text, name="catrx.ibs"):
+def garbled(tmp_path, text, name="catrx.ibs", ami=True):
+    """A copy of the IBIS text, with the shipped AMI parameter file beside it unless ami is False."""
     path = tmp_path / name
     path.write_text(text)
+    if ami:
+        shutil.copyfile(ROOT / "ibis" / "catrx_rx.ami", tmp_path / "catrx_rx.ami")
     return path
 
 
@@ -38,7 +42,7 @@ def test_pyibisami_reads_shipped_file():
     assert model.mtype == "Input"
     assert 100e-15 < model.ccomp[0] < 1e-12
     assert {"gnd_clamp", "power_clamp"} <= set(model.iv_data.curves)
-    assert not model.is_ami
+    assert model.is_ami
     series = loaded.get_model("catrx_term")
     assert series.mtype == "Series"
     assert not series.is_ami
@@ -51,7 +55,7 @@ def test_loader_reads_pins_diff_pin_and_tables():
     assert sorted(shipped["ccomp"]) == sorted(ibsfile.CORNERS)
     assert shipped["tables"]["gnd clamp"].shape == (len(sweep.gnd_voltages()), 3)
     assert shipped["tables"]["power clamp"].shape == (len(sweep.power_voltages()), 3)
-    assert shipped["ami"] == []
+    assert shipped["ami"] == ["catrx_rx.ami"]
     for corner in ibsfile.CORNERS:
         column = ibsfile.column(shipped, corner)
         print(f"{corner}: R_ab {column['r_ab']:.2f} ohm, R_pin {column['r_pin']:.2f} ohm from the clamp tables")
@@ -188,14 +192,8 @@ def test_termination_keyword_under_input_fails(tmp_path, shipped_text):
         ibsfile.load(garbled(tmp_path, text))
 
 
-def algorithmic(text, platform):
-    section = (f"[Algorithmic Model]\nExecutable {platform} catrx_rx.so catrx_rx.ami\n"
-               "[End Algorithmic Model]\n")
-    return text.replace("\n[GND Clamp]\n", "\n" + section + "[GND Clamp]\n", 1)
-
-
 def test_named_ami_file_must_exist(tmp_path, shipped_text):
-    path = garbled(tmp_path, algorithmic(shipped_text, "Linux_gcc_64"))
+    path = garbled(tmp_path, shipped_text, ami=False)
     _, errors = ibsfile.reader_errors(path)
     assert any("AMI parameter file missing" in message for message in errors), errors
     with pytest.raises(ibsfile.IbisFileError, match="AMI parameter file missing"):
@@ -203,13 +201,21 @@ def test_named_ami_file_must_exist(tmp_path, shipped_text):
 
 
 def test_unread_algorithmic_model_fails(tmp_path, shipped_text):
-    path = garbled(tmp_path, algorithmic(shipped_text, "nokit"))
+    text = shipped_text.replace("Executable  Linux_gcc_64", "Executable  nokit", 1)
+    assert text != shipped_text
     with pytest.raises(ibsfile.IbisFileError, match="no Executable line"):
-        ibsfile.load(path)
+        ibsfile.load(garbled(tmp_path, text))
+
+
+def test_other_executable_fails(tmp_path, shipped_text):
+    text = shipped_text.replace("Linux_gcc_64  libcatrx_rx.so", "Linux_gcc_64  catrx_rx.so", 1)
+    assert text != shipped_text
+    with pytest.raises(ibsfile.IbisFileError, match="must name one"):
+        ibsfile.load(garbled(tmp_path, text))
 
 
 def test_garbled_ami_file_fails(tmp_path, shipped_text):
-    path = garbled(tmp_path, algorithmic(shipped_text, "Linux_gcc_64"))
+    path = garbled(tmp_path, shipped_text)
     (tmp_path / "catrx_rx.ami").write_text("(catrx_rx (Reserved_Parameters (AMI_Version (Usage Info\n")
     _, errors = ibsfile.reader_errors(path)
     assert errors and all("catrx_rx.ami" in message for message in errors), errors

@@ -165,13 +165,18 @@ You load the file with pyibis-ami:
     print(ibis.ibis_parsing_errors)           # "Success!" on the shipped file
     receiver = ibis.model_dict["models"]["catrx_rx"]
 
-No `[Algorithmic Model]` is given yet, so the `ibis` bench reads the IBIS file alone. Once the file
-names an AMI parameter file, the bench reads that file too, and a missing one counts as an error.
+The receiver model names its `[Algorithmic Model]`: `libcatrx_rx.so` for 64-bit Linux with the
+parameter file `ibis/catrx_rx.ami`, which must sit in the IBIS file's folder. `make kit` builds the
+library and puts the three files side by side in `build/kit/catrx/`, the folder that a board team
+receives, then loads it through pyibis-ami and runs `AMI_Init`. The `ibis` bench reads the AMI
+parameter file with the IBIS file (a missing or garbled one counts in `parse_errors`), and loads such a
+folder in its own run folder. `tests/test_kit.py` loads the folder as a simulator does and shows the
+error for a missing library, a garbled parameter file, another platform and an unknown code.
 
 ## IBIS-AMI model
 
 `ami/` holds the receiver's IBIS-AMI model in C++ (`AMI_Init`, `AMI_GetWave`, `AMI_Close`) with its
-parameter file `ami/catrx_rx.ami`. It filters the pad voltage through the CTLE of the chosen corner and
+parameter file `ibis/catrx_rx.ami`. It filters the pad voltage through the CTLE of the chosen corner and
 code (step responses from the same ngspice runs as the link model), applies ctle_buf's large-signal
 transfer and recovers the clock with a copy of the logic's loop, which `logic/tests/test_cdr_ami.py`
 compares with the RTL word by word. `make ami` builds `build/ami/libcatrx_rx.so`, and

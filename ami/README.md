@@ -22,7 +22,7 @@ The gain ranges are those of the RTL (`logic/rtl/cdr_loop.sv`). Note that the IB
 
 ## Building and loading
 
-`make ami` builds `build/ami/libcatrx_rx.so` with g++ (C++17, `-O2 -fPIC -shared`). The library and `ami/catrx_rx.ami` are all a simulator needs.
+`make ami` builds `build/ami/libcatrx_rx.so` with g++ (C++17, `-O2 -fPIC -shared`). The library and `ibis/catrx_rx.ami`, beside `ibis/catrx.ibs`, are all a simulator needs. `make kit` puts the three files in one folder (`build/kit/catrx/`) and loads it through pyibis-ami, as a board team's simulator does.
 
 With pyibis-ami, the model is loaded as follows:
 
@@ -30,7 +30,7 @@ With pyibis-ami, the model is loaded as follows:
 from pyibisami.ami.configurator import AMIParamConfigurator
 from pyibisami.ami.model import AMIModel
 
-config = AMIParamConfigurator(open("ami/catrx_rx.ami").read())
+config = AMIParamConfigurator(open("ibis/catrx_rx.ami").read())
 config.set_param_val(["Model_Specific", "ctle_code"], 6)
 model = AMIModel("build/ami/libcatrx_rx.so")
 model.initialize(config.get_init(500e-12, 500e-12 / 32, channel, ami_params=config.input_ami_params))
@@ -69,7 +69,7 @@ make ami-tables AMI_TT=DIR AMI_SLOW=DIR AMI_FAST=DIR
 make ami
 ```
 
-This rewrites `ami/tables.cpp` and `ami/catrx_rx.ami`. A set with fewer corners must go elsewhere, for example `make ami-tables AMI_TT=DIR AMI_TABLES=build/ami/tt/tables.cpp` followed by `make ami AMI_TABLES=build/ami/tt/tables.cpp AMI_SO=build/ami/tt/libcatrx_rx.so`. From Python, `ami.make_tables.write(out_path, {"tt": folder}, ami_path)` and `ami.run.build(so_path, tables=out_path)` do the same.
+This rewrites `ami/tables.cpp` and `ibis/catrx_rx.ami`. A set with fewer corners must go elsewhere, for example `make ami-tables AMI_TT=DIR AMI_TABLES=build/ami/tt/tables.cpp` followed by `make ami AMI_TABLES=build/ami/tt/tables.cpp AMI_SO=build/ami/tt/libcatrx_rx.so`. From Python, `ami.make_tables.write(out_path, {"tt": folder}, ami_path)` and `ami.run.build(so_path, tables=out_path)` do the same.
 
 ## What the model leaves out
 
