@@ -392,5 +392,7 @@ own pending entry.
        swept about the clock edge, ``model_aperture_ps``). The lane adds it to ckd's and ckdb's crossings
        at the slicers, the model to its own ckd and ckdb edges, and both print the worse slicer's offset
        from the eye centre and its margin to the early and the late eye edge (``sample_offset_ps``,
-       ``margin_early_ui``, ``margin_late_ui``, with ``model_`` in front for the model). The datasheet
-       is not written yet.
+       ``margin_early_ui``, ``margin_late_ui``, with ``model_`` in front for the model), and the
+       datasheet gives both (``doc/datasheet.md``). The two disagree: the model's data is 58.6 ps
+       early against the lane and its training leaves out the sampling instant, which is itself
+       measured behind a faster clock edge than the lane's (open item ``model_timing``).

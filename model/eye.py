@@ -42,6 +42,12 @@ def slicer_wave(tables, ctle_code, time, waves=None, samples_per_ui=None):
 
 def data_sample_times(tables, pi_code, start, stop):
     """ckd and ckdb rising edges of an interpolator code inside [start, stop)."""
+    # a negative code would index the tables from their end
+    if isinstance(pi_code, (bool, np.bool_)) or not isinstance(pi_code, (int, np.integer)) \
+            or not 0 <= pi_code < table_set.PI_CODES:
+        raise ValueError(f"interpolator code must be an integer in 0..{table_set.PI_CODES - 1}, got {pi_code!r}")
+    if not start < stop:
+        raise ValueError(f"sampling window [{start}, {stop}) is empty")
     first = tables["i_clock_rise_s"] + tables["pi_delay_s"][pi_code]
     second = tables["i_clock_rise_s"] + tables["pi_ckb_delay_s"][pi_code]
     times = []

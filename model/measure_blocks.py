@@ -223,9 +223,16 @@ def run_deck(setup, deck, name, nodesets=True):
             ".control\nop\nprint all > nodes.txt\nquit\n.endc\n.end\n")
         try:
             spice.run(op_deck, workdir, f"{name}_op")
-            tries.append(("", body + nodeset_lines(workdir / "nodes.txt") + ".control\n" + control))
-        except RuntimeError as error:
-            raise MeasureError(str(error)) from None
+        except RuntimeError:
+            # A 10 Gohm shunt on every node lets the stepping through where latches start undecided
+            # (the deser at slow_cold); the deck itself runs without it, from these nodesets.
+            log(f"{name}: no operating point, solving it again with a 10 Gohm shunt on every node")
+            try:
+                spice.run(op_deck.replace(".option noopiter", ".option noopiter rshunt=1e10", 1), workdir,
+                          f"{name}_op")
+            except RuntimeError as error:
+                raise MeasureError(str(error)) from None
+        tries.append(("", body + nodeset_lines(workdir / "nodes.txt") + ".control\n" + control))
     tries.append((".option noopiter", deck))
     for attempt, (options, text) in enumerate(tries):
         try:

@@ -532,3 +532,67 @@ def test_sampling_margins_place_instants_in_the_eye():
 def test_sampling_margins_of_a_closed_eye_are_nan():
     where = eye.sampling_margins({"centre_time": None, "width_ui": 0.0}, [1e-9])
     assert np.isnan(where["early_ui"]).all() and np.isnan(where["late_ui"]).all()
+
+
+def centred_tables(flight_s=0.0):
+    """Symmetric pulses with no pre-cursor or tail, so each code's eye centre sits exactly mid-bit."""
+    return table_set.synthetic(best_code=8, precursor=0.0, tail=0.0, flight_s=flight_s)
+
+
+def test_data_sample_times_are_the_tables_clock_edges():
+    tables = centred_tables()
+    tables["pi_delay_s"][5], tables["pi_ckb_delay_s"][5] = 700e-12, 180e-12
+    tables["pi_delay_s"][6], tables["pi_ckb_delay_s"][6] = 300e-12, 820e-12
+
+    # ckdb comes first when its delay is the smaller one
+    times = eye.data_sample_times(tables, 5, 10e-9, 11e-9)
+    print(f"code 5 edges {times * 1e9} ns")
+    assert np.allclose(times, [10.43e-9, 10.95e-9], rtol=0, atol=1e-15)
+    assert np.allclose(eye.data_sample_times(tables, 6, 10e-9, 11e-9), [10.07e-9, 10.55e-9], rtol=0, atol=1e-15)
+
+    # the window holds its start and leaves out its stop
+    assert np.allclose(eye.data_sample_times(tables, 5, 10.43e-9, 11.43e-9), [10.43e-9, 10.95e-9],
+                       rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("code, start, stop, message", [
+    (-1, 10e-9, 11e-9, "0..63"),
+    (64, 10e-9, 11e-9, "0..63"),
+    (5.0, 10e-9, 11e-9, "0..63"),
+    (True, 10e-9, 11e-9, "0..63"),
+    (5, 11e-9, 10e-9, "empty"),
+])
+def test_data_sample_times_refuse_a_bad_code_or_window(code, start, stop, message):
+    with pytest.raises(ValueError, match=message):
+        eye.data_sample_times(centred_tables(), code, start, stop)
+
+
+@pytest.mark.parametrize("flight_ps", [0.0, 130.0, 371.0])
+def test_model_eye_centre_sits_mid_bit_after_the_flight(flight_ps):
+    tables = centred_tables(flight_ps * 1e-12)
+    result = eye.model_eye(tables, 8, 0, flight_ps * 1e-12)
+    phase = (result["centre_time"] - tables["tx_start_s"] - flight_ps * 1e-12) % UI
+    print(f"flight {flight_ps} ps: centre {phase * 1e12:.2f} ps into the bit, width {result['width_ui']:.3f} UI")
+    assert result["window"][0] <= result["centre_time"] < result["window"][0] + UI
+    assert phase == pytest.approx(UI / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("ckd_ps, ckdb_ps", [(0.0, 20.0), (20.0, 0.0), (-35.0, 60.0)])
+def test_sampling_instants_after_the_aperture_land_on_known_offsets(ckd_ps, ckdb_ps):
+    tables = centred_tables()
+    aperture = 30e-12
+    centre = tables["tx_start_s"] + UI / 2
+    code = 11
+    period = table_set.CLOCK_PERIOD_S
+    tables["pi_delay_s"][code] = (centre - aperture + ckd_ps * 1e-12 - tables["i_clock_rise_s"]) % period
+    tables["pi_ckb_delay_s"][code] = (centre + UI - aperture + ckdb_ps * 1e-12 - tables["i_clock_rise_s"]) % period
+    result = eye.model_eye(tables, 8, code, 0.0)
+    start = result["window"][0]
+    instants = eye.data_sample_times(tables, code, start, start + 2 * UI) + aperture
+    where = eye.sampling_margins(result, instants)
+    print(f"ckd {ckd_ps:+} ps, ckdb {ckdb_ps:+} ps: offsets {where['offset_s'] * 1e12} ps")
+    expected = np.array([ckd_ps, ckdb_ps]) * 1e-12
+    assert np.allclose(where["offset_s"], expected, rtol=0, atol=1e-13)
+    half = result["width_ui"] / 2
+    assert np.allclose(where["early_ui"], half + expected / UI)
+    assert np.allclose(where["late_ui"], half - expected / UI)

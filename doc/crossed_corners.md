@@ -11,15 +11,118 @@ are kept beside the locked corners in `catrx/spice.py` (`CROSSED`):
 - `ss_bcs`: mos_ss with res, cap and hbt bcs, dio_ss, 1.14 V, 125 C
 - `ff_wcs`: mos_ff with res, cap and hbt wcs, dio_ff, 1.26 V, -40 C
 
-Every record below predates the termination change of commit cdb6aa8 (rx_term's legs cut to 30 ohm so
-that with rx_pad's 20 ohm strap each side is 50 ohm) and the sequencer change that skips codes beyond
-trim range. `make crossed-corners` has not been run since, so the crossing lanes and the front-end
-figures here were made with the 141 ohm termination.
+The latest record is the run of commit 66e9dc4 below. The older records further down predate the
+termination change of commit cdb6aa8 (rx_term's legs cut to 30 ohm so that with rx_pad's 20 ohm strap
+each side is 50 ohm) and the sequencer change that skips codes beyond trim range, so their crossing
+lanes and front-end figures were made with the 141 ohm termination.
 
 The rppd sheet resistance is 260 ohm/sq typical, 234 at bcs and 286 at wcs. The crossings are for unit
 testbenches only. The lane bench takes `CORNERS`, which still holds the three locked corners, signoff
 keeps its own corners from the limits file, and `corner_header` writes the locked corners exactly as
 before.
+
+## Run of commit 66e9dc4
+
+`make crossed-corners` ran on commit 66e9dc4 on 2026-12-21 (schematic leaves in the unit decks, ngspice
+45, no mismatch, while a release run of signoff shared the machine). 76 of its 77 runs gave every
+figure. The table below is the script's own (`build/crossed/table.md`), and bold cells miss their
+limit.
+
+| block | bench | figure | tt | slow_cold | fast_hot | ss_bcs | ff_wcs | limit or budget | works |
+|---|---|---|---|---|---|---|---|---|---|
+| ctle | `ctle_stages` | ctle_hf supply current, code 0 (uA), ratio to tt | 582 (x1.00) | 517 (x0.89) | 628 (x1.08) | 529 (x0.91) | 657 (x1.13) | tt +-20 % | yes |
+| ctle | `ctle_stages` | ctle_hf supply current, code 15 (uA), ratio to tt | 798 (x1.00) | 713 (x0.89) | 847 (x1.06) | 726 (x0.91) | 879 (x1.10) | tt +-20 % | yes |
+| ctle | `ctle_stages` | ctle_mf supply current (uA), ratio to tt | 600 (x1.00) | 565 (x0.94) | 614 (x1.02) | 562 (x0.94) | 652 (x1.09) | tt +-20 % | yes |
+| ctle | `ctle_stages` | ctle_buf supply current (uA), ratio to tt | 649 (x1.00) | 602 (x0.93) | 663 (x1.02) | 600 (x0.93) | 703 (x1.08) | tt +-20 % | yes |
+| ctle | `ctle_stages` | whole CTLE supply current, code 0 (uA) | 1830 | 1684 | 1906 | 1691 | 2012 | <= 3500 | yes |
+| ctle | `ctle_stages` | gain at 1 GHz, lowest over the 16 codes (dB) | 10.6 | 10.7 | 8.42 | 7.68 | 12.3 | >= 6 | yes |
+| ctle | `ctle_stages` | peaking at code 0 (dB) | 4.44 | 4.42 | 2.88 | 2.34 | 5.75 |  | printed |
+| ctle | `ctle_stages` | peaking at code 15 (dB) | 18.8 | 19.7 | 16.4 | 16.5 | 19.3 |  | printed |
+| ctle | `ctle_stages` | ctle_buf -3 dB, 4 slicers + 120 fF a side (GHz) | 3.57 | 3.6 | 3.22 | 2.87 | 3.99 | >= 2.5 | yes |
+| ctle | `ctle_stages` | CTLE output CM against vcm (mV) | -0.16 | -2.33 | 1.5 | -2.47 | 2.01 | <= 20 | yes |
+| rx_pad | `rx_pad_cap` | pad capacitance at 1 GHz, 0.6 V (fF) | 201 | 213 | 189 | 189 | 213 | 200 +-10 % | yes |
+| rx_term | `ctle_hf_term` | leg resistance (ohm) | 30.2 | 32.6 | 27.6 | 27.6 | 32.6 | untrimmed, judged by rl_db | printed |
+| rx_term | `ctle_hf_term` | vcm at the tap (V) | 0.603 | 0.568 | 0.584 | 0.569 | 0.641 | 0.5 to 0.7 | yes |
+| rx_term | `ctle_hf_term` | tap resistance at 1 kHz (ohm) | 461 | 1062 | 379 | 673 | 309 |  | printed |
+| rx_pad, rx_term | `rl_whole` | differential return loss to 1 GHz (dB) | -27.8 | -25 | -24.7 | -24.7 | -24.7 | <= -10 | yes |
+| ctle_hf | `ctle_hf_cmfb` | CM error, worst of codes 0 and 15 (mV) | 3.81 | 0.442 | 7.48 | 2.91 | 5.39 | <= 20 | yes |
+| ctle_hf | `ctle_hf_cmfb` | CM loop gain, lower of codes 0 and 15 (dB) | 40.8 | 40.8 | 36.2 | 39.5 | 43 | >= 20 | yes |
+| ctle_hf | `ctle_hf_cmfb` | CM loop crossover, lower of codes 0 and 15 (MHz) | 43 | 42.9 | 36.1 | 38.7 | 51.9 |  | printed |
+| ctle_hf | `ctle_hf_cmfb` | CM phase margin, lower of codes 0 and 15 (deg) | 58.2 | 47.3 | 62.3 | 60.9 | 54 | >= 45 | yes |
+| ctle_mf | `ctle_mf_cmfb` | CM error, worst of input CM at vcm and +-20 mV (mV) | -0.469 | -2.79 | 2.01 | -3.16 | 2.38 | <= 20 | yes |
+| ctle_mf | `ctle_mf_cmfb` | CM loop gain (dB) | 35.2 | 33.9 | 31.8 | 32.6 | 36.3 | >= 20 | yes |
+| ctle_mf | `ctle_mf_cmfb` | CM loop crossover (MHz) | 37.1 | 35.9 | 32 | 27.9 | 44.5 |  | printed |
+| ctle_mf | `ctle_mf_cmfb` | CM phase margin (deg) | 72.2 | 57.3 | 75.9 | 74.1 | 68.6 | >= 45 | yes |
+| ctle_mf | `ctle_mf_cmfb` | settling to 1 mV after a 20 mV input CM step (ns) | 9.23 | 11 | 10.8 | 12.3 | 6.01 | <= 50 | yes |
+| ctle_buf | `ctle_buf_cmfb` | CM error, worst of input CM at vcm and +-20 mV (mV) | -0.49 | -2.86 | 2.06 | -3.25 | 2.4 | <= 20 | yes |
+| ctle_buf | `ctle_buf_cmfb` | CM loop gain (dB) | 35.1 | 33.4 | 31.8 | 32.3 | 36.2 | >= 20 | yes |
+| ctle_buf | `ctle_buf_cmfb` | CM loop crossover (MHz) | 36.8 | 34.6 | 32.2 | 27.5 | 43.9 |  | printed |
+| ctle_buf | `ctle_buf_cmfb` | CM phase margin (deg) | 70.4 | 55.6 | 74.6 | 72.7 | 66.7 | >= 45 | yes |
+| ctle_buf | `ctle_buf_cmfb` | settling to 1 mV after a 20 mV input CM step (ns) | 8.84 | 14.9 | 10.5 | 12.1 | 6.31 | <= 50 | yes |
+| ctle | `ctle_hf_whole` | peaking at code 0 (dB) | **4.16** | **4.13** | 2.55 | 1.91 | **5.55** | <= 4 at slow | misses at tt, slow_cold, ff_wcs |
+| ctle | `ctle_hf_whole` | peaking at the top monotonic code (dB) | 18.5 | 19.4 | 16.1 | 16.1 | 19.1 | >= 12 at slow | yes |
+| ctle | `ctle_hf_whole` | monotonic codes | 16 | 16 | 16 | 16 | 16 | >= 8 at slow | yes |
+| ctle | `ctle_hf_whole` | gain at 1 GHz, lowest code (dB) | 10.3 | 10.4 | 8.1 | 7.26 | 12.1 | >= 6 | yes |
+| ctle_mf | `ctle_mf_ac` | shelf height (dB) | 3.1 | 3.21 | 2.84 | 2.86 | 3.23 | 3 +-1 | yes |
+| ctle_mf | `ctle_mf_ac` | shelf zero (MHz) | 33.1 | 27.9 | 39.2 | 39 | 28.2 | 20 to 80 | yes |
+| ctle_mf | `ctle_mf_ac` | shelf pole (MHz) | 47.3 | 40.3 | 54.4 | 54.3 | 40.9 | 20 to 80 | yes |
+| ctle_mf | `ctle_mf_ac` | output CM error (mV) | -0.118 | -2.36 | 1.52 | -2.69 | 2.06 | <= 20 | yes |
+| ctle_buf | `ctle_buf_ac` | -3 dB bandwidth into 120 fF (GHz) | 4.11 | 4.07 | 3.75 | 3.25 | 4.63 | >= 2.5 | yes |
+| ctle_buf | `ctle_buf_ac` | peaking over DC (dB) | 1.12 | 1.44 | 0.554 | 0.301 | 1.88 |  | printed |
+| ctle_buf | `ctle_buf_ac` | output CM error (mV) | -0.145 | -2.43 | 1.58 | -2.78 | 2.1 | <= 20 | yes |
+| bias_gen | `bias_gen_dc` | output current with 50 uA in (uA) | 20 | 19.2 | 20.3 | 19.3 | 21 | 20 | printed |
+| bias_gen | `bias_gen_dc` | output current with ibias at zero (nA) | 0.966 | 0.00629 | 101 | 14.8 | 0.164 |  | printed |
+| clk_rx | `clk_rx_duty` | duty error, worse of ck0 and ck90 (%) | 0.181 | -0.036 | 0.413 | 0.073 | 0.31 | <= 0.5 | yes |
+| clk_rx | `clk_rx_duty` | quadrature error, worst of four (ps) | -0.15 | -0.12 | 0.18 | 0.19 | -0.09 | <= 5 | yes |
+| clk_rx | `clk_rx_duty` | receiver power (mW) | 0.638 | 0.465 | 0.743 | 0.533 | 0.795 |  | printed |
+| pi | `pi_phase` | codes without a ckd edge | 0 | 0 | 0 | 0 | 0 | 0 | yes |
+| pi | `pi_phase` | codes in one period | 64 | 64 | 64 | 64 | 64 | 64 at slow | yes |
+| pi | `pi_phase` | reversals | 0 | 0 | 0 | 0 | 0 | 0 at slow | yes |
+| pi | `pi_phase` | INL (deg) | 4.17 | 5.52 | 8.1 | 3.7 | 5.96 | <= 16 at slow | yes |
+| pi | `pi_phase` | DNL (LSB) | 0.366 | 0.379 | **0.613** | 0.43 | 0.433 | <= 0.5 | misses at fast_hot |
+| pi | `pi_phase` | ck to ckb skew (ps) | 2 | 1.3 | 4.4 | 0.9 | 1 | <= 5 | yes |
+| pi | `pi_phase` | data interpolator power (mW) | 0.838 | 0.679 | 0.822 | 0.702 | 1.01 | <= 1.5 | yes |
+| slicer | `slicer_cin` | input capacitance, clk low (fF) | 4.08 | 4.03 | 4.15 | 3.98 | 4.18 | <= 15 | yes |
+| slicer | `slicer_cin` | input capacitance, clk high (fF) | 6.22 | 5.81 | 6.39 | 5.81 | 6.72 | <= 15 | yes |
+| deser | `deser_flop` | bracket ends pass and fail | 1 | 1 | 1 | 1 | 1 | 1 | yes |
+| deser | `deser_flop` | setup, worst of eight flops (ps) | 85 | 125 | 73 | 122 | 59 |  | printed |
+| deser | `deser_flop` | hold, worst of eight flops (ps) | -26 | -35 | -21 | -37 | -17 |  | printed |
+| deser | `deser_flop` | clk-to-q, slowest (ps) | 191 | 275 | 161 | 264 | 135 |  | printed |
+
+The three bold cells are the whole CTLE's code-0 peaking with ctle_hf's schematic, which carries no
+wiring since the stage was drawn. The specification holds this row at the slow corner alone, where
+the extracted stage gives -1.4 dB (`ctle` bench in the release run of the same commit), so these are
+not misses of the row. The interpolator's DNL at fast_hot is listed as `crossed_fast_hot_pi_dnl`.
+Every other figure holds its limit or budget at every crossing.
+
+The trained lanes ran on the extracted boost stage with the other leaves as schematics. The lane at
+fast_hot ran inside the script. The lane at slow_cold stopped in the block measurement: the
+deserialiser's operating point did not converge there (gmin and source stepping and the transient
+operating point all failed), so no figure came out. The measurement now solves that operating point
+again with a 10 Gohm shunt on every node when the plain solve fails, and the deck itself then runs
+without the shunt from those node voltages. This gave a latency of 9.32 ns at slow_cold. The lane at
+slow_cold was then run again by hand on the same netlist, with
+`python3 benches/lane.py --stage lane --corner slow_cold --netlist build/cross_lane/cells-slow_cold.spice`
+on the tree of commit 66e9dc4 with that change.
+
+| figure | slow_cold | fast_hot | limit or budget | works |
+|---|---|---|---|---|
+| CTLE code the logic found | 4 | 4 | 4 to 11 | yes, at the low end |
+| data interpolator code | 39 | 3 | | printed |
+| bit errors / bits compared | 0 / 128 | 0 / 136 | 0 | yes |
+| eye height at the slicer inputs (mVppd) | 210 | 190 | >= 70 | yes |
+| eye width (UI) | 0.81 | 0.86 | >= 0.40 | yes |
+| model eye against the lane (%) | 2.6 | 4.5 | <= 20 | yes |
+| receiver energy (pJ/bit) | 2.57 | 3.19 | <= 15 | yes |
+| worse data slicer from the eye centre (ps) | 25.9 | 74.3 | | printed |
+| margin to the early / late eye edge (UI) | 0.354 / 0.385 | 0.281 / 0.498 | | printed |
+| slicer trim LSB, model measurement (mV) | 0.148 | 2.44 | <= 2 | no at either |
+| slicer trim span, codes -63 to +63 (mV) | -9.6 to +9.0 | -154.6 to +152.3 | >= +-90 | no at slow_cold |
+
+The lanes print no AMI figure at the crossings, because the AMI model holds the three locked corners
+only. Without mismatch the offsets that calibration meets are about 1 mV, so the trim found them
+within its range at both crossings. With mismatch a trim of +-9 mV at slow_cold can't cancel the
+CTLE's and the slicer's offsets (listed as `slicer_trim`).
 
 ## Running the crossings
 

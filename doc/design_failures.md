@@ -305,6 +305,30 @@ passed any phase in seconds, so the slip test passed with the fix removed. Fix: 
 7 min 47 s at tt. Fix: a 10 ps print step and a 20 ps largest step over 45 ns, 2 min 46 s, and the
 latency within 2 ps of the finer run.
 
+**No operating point for the deserialiser at slow_cold.** In `make crossed-corners` on 66e9dc4 the
+block measurement's deserialiser deck found no operating point at slow_cold (gmin stepping, source
+stepping and the transient operating point all failed) with its flops in reset and the clocks
+resting, so the lane there stopped before training. Fix: when the plain solve fails, the operating
+point is solved again with `rshunt=1e10`, and the deck runs without the shunt from those node
+voltages as nodesets (latency 9.32 ns at slow_cold). The locked corners never take that path.
+
+**The model's data half a TX edge early, and training without the slicer's aperture.** The lane and
+model benches of ddd4791 put the data slicers 27.6 / 27.3 / 55.0 ps (lane) and 51.6 / 78.5 / 25.5 ps
+(model) from the eye centre at tt / slow / fast. Recomputed from that run's folders, the model's ckd and
+ckdb edges lie within 0.5 to 5.7 ps of the lane's, but its eye centre is 58.6 ps earlier at every corner.
+50 ps of it is the TX: the tables take `T_START` as the 50 % crossing of bit 0, while the bench TX starts
+each 100 ps ramp at `T_START + k UI`. The other 8.6 ps is not explained yet. The training also samples
+at the clock edge itself, without the 22.5 to 47.5 ps aperture, so in the lane the two errors partly
+cancel. Not fixed yet: the fix is `tx_start_s = T_START + TX_EDGE / 2` together with the aperture on all
+four slicers in the link model and JTOL, which moves the trained codes by about +1 / 0 / +2 and
+needs a new training at every corner.
+
+**Slicer aperture behind an ideal clock edge.** `measure_aperture` drives the slicer's clock with a 30 ps
+20-80 % edge, while the lane's ckd and ckdb rise in 84 / 115 / 63 ps, and takes the start of its 10 ps
+input step as the reference, 5 ps before the input crosses zero. By hand, outside signoff, the same deck
+with linear ramps at the lane's rates gave 47.5 / 67.5 / 32.5 ps against the printed 32.5 / 47.5 / 22.5 ps.
+Not fixed yet: the fix is the lane's edge rate at each corner and the input's zero crossing as the reference.
+
 ## Interpolator and clock jitter
 
 **Noise read as a power.** `benches/unit/clk_rx_noise.sp` took the square root of ngspice's `onoise_total`, which is already an rms voltage, so clk_rx's first-stage jitter read 3.7 ps. Fix: take it as it is (0.13 ps at tt); the seeded-noise transient gives 0.16 ps at ck0 and 0.21 ps at ckd at tt.
