@@ -185,13 +185,6 @@ def test_garbled_r_series_fails(tmp_path, shipped_text, values):
         ibsfile.load(garbled(tmp_path, text))
 
 
-def test_termination_keyword_under_input_fails(tmp_path, shipped_text):
-    text = shipped_text.replace("\n[GND Clamp]\n", "\n[Rgnd]                2.0e+02 2.0e+02 2.0e+02\n[GND Clamp]\n", 1)
-    assert text != shipped_text
-    with pytest.raises(ibsfile.IbisFileError, match="Terminator"):
-        ibsfile.load(garbled(tmp_path, text))
-
-
 def test_named_ami_file_must_exist(tmp_path, shipped_text):
     path = garbled(tmp_path, shipped_text, ami=False)
     _, errors = ibsfile.reader_errors(path)
@@ -200,17 +193,16 @@ def test_named_ami_file_must_exist(tmp_path, shipped_text):
         ibsfile.load(path)
 
 
-def test_unread_algorithmic_model_fails(tmp_path, shipped_text):
-    text = shipped_text.replace("Executable  Linux_gcc_64", "Executable  nokit", 1)
+@pytest.mark.parametrize("old, new, match", [
+    ("\n[GND Clamp]\n", "\n[Rgnd]                2.0e+02 2.0e+02 2.0e+02\n[GND Clamp]\n", "Terminator"),
+    ("Executable  Linux_gcc_64", "Executable  nokit", "no Executable line"),
+    ("Linux_gcc_64  libcatrx_rx.so", "Linux_gcc_64  catrx_rx.so", "must name one"),
+], ids=["termination_under_input", "unread_algorithmic_model", "other_executable"])
+def test_replaced_text_fails(tmp_path, shipped_text, old, new, match):
+    text = shipped_text.replace(old, new, 1)
     assert text != shipped_text
-    with pytest.raises(ibsfile.IbisFileError, match="no Executable line"):
-        ibsfile.load(garbled(tmp_path, text))
-
-
-def test_other_executable_fails(tmp_path, shipped_text):
-    text = shipped_text.replace("Linux_gcc_64  libcatrx_rx.so", "Linux_gcc_64  catrx_rx.so", 1)
-    assert text != shipped_text
-    with pytest.raises(ibsfile.IbisFileError, match="must name one"):
+    print(f"replacing {old.strip()!r} by {new.strip()!r}")
+    with pytest.raises(ibsfile.IbisFileError, match=match):
         ibsfile.load(garbled(tmp_path, text))
 
 

@@ -364,10 +364,11 @@ DNL misses 0.5 LSB at the fast corners. The loop dithers 5.75 codes peak to peak
 +-2.5 booked. Every locked row of both blocks is met. The review findings that later steps cover
 (T7 to T15) are listed with their step in `doc/design_review.rst`.
 
-`.ci/run` took 47 minutes on a clean clone of commit ddd4791: the specification's phase 29.5 minutes,
-the faults 15 and the boost stage's own sign-off under 2. The last lane ended 27 minutes into
-that phase, and the `flow` bench, which started 8 minutes in, 2.3 minutes after it (9.3 minutes of
-flow and 12.3 of the kit's DRC).
+`.ci/run` took 52 min 39 s on a clean clone of commit a1a0624: 433 unit tests, the specification's
+phase 34 minutes (2037 s), the faults 15 (901 s) and the boost stage's own sign-off under 2. The
+`lane17` bench, the fourth lane, added about 4.5 minutes to the specification's phase against the
+run of commit ddd4791 (1772 s), and the slicer trim fault still bounds the faults phase. Every figure
+of that run equals the release run's.
 
 Design notes live in `doc/`: `design_review.rst` (the reviews' failing cases and what covers them),
 `design_failures.md` (what did not work while the lane was built, with cause and fix) and

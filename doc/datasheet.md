@@ -60,7 +60,7 @@ inside the lane.
 | clocks | I and Q at 1 GHz, 600 mVppd, 80 ps edges |
 | bias | 50 uA into IBIAS |
 
-The three corners below are those at which every row is judged:
+Signoff judges each row at the corners below that the specification sets for it:
 
 | corner | MOS | R, C, HBT | VDD | temperature |
 |---|---|---|---|---|
@@ -72,8 +72,8 @@ Inside the range, four crossings (slow_cold, fast_hot and the passives against t
 run by `make crossed-corners` and recorded in `doc/crossed_corners.md`, with the run that made each
 record. In its run of commit 66e9dc4 every block held its budgets at the crossings except the
 interpolator's DNL at fast_hot and the slicer trim, both on the open list. The trained lane, with the
-extracted boost stage, gave no error at slow_cold (128 bits, 210 mVppd, 0.81 UI) and at fast_hot
-(136 bits, 190 mVppd, 0.86 UI).
+extracted boost stage, gave no error at fast_hot (136 bits, 190 mVppd, 0.86 UI) and, run again by hand
+after a fix to the deserialiser's measurement, at slow_cold (128 bits, 210 mVppd, 0.81 UI).
 
 ## Electrical characteristics
 
@@ -189,8 +189,9 @@ off the centre. Two known errors move the true sampling point, and both are on t
 - The link model, on which the logic trains, places the data 58.6 ps earlier than the transistor lane
   at every corner, and trains without the slicer's sampling instant. In the lane the two partly cancel.
 - The sampling instant was measured with a 30 ps clock edge, while the lane's ckd and ckdb rise in 63
-  to 115 ps. A run by hand at the lane's edge rates gave 47.5, 67.5 and 32.5 ps at tt, slow and fast,
-  so the true instants lie 10 to 20 ps later than printed.
+  to 115 ps. The same deck run by hand with linear clock ramps at the lane's rates (commit 66e9dc4,
+  schematic slicer) gave 47.5, 67.5 and 32.5 ps at tt, slow and fast, so the true instants lie 10 to
+  20 ps later than printed.
 
 ## Board design
 
@@ -213,7 +214,7 @@ IBIS file (`ibis/catrx.ibs`, from `make ibis` on commit 66e9dc4):
 | fast | 263 fF | 94.8 ohm | 102.1 ohm | 663 ohm |
 
 **Clocks and bias.** Drive each clock pair from 50 ohm per side. The on-die couplings of the clock
-receiver start at their steady charge within 6 ns. IBIAS needs a current source with at least 1 Mohm
+receiver settle with a time constant of at most 6 ns. IBIAS needs a current source with at least 1 Mohm
 of output resistance.
 
 ## Registers
@@ -269,7 +270,8 @@ model.initialize(config.get_init(500e-12, 500e-12 / 32, impulse, ami_params=conf
 print(model.msg.decode())
 ```
 
-pyibis-ami does not check the value that AMI_Init returns, so read `model.msg`: a missing or garbled
+Here `impulse` is the channel's impulse response at the pads in volts per second, sampled every
+`500e-12 / 32` s. pyibis-ami does not check the value that AMI_Init returns, so read `model.msg`: a missing or garbled
 parameter, an unknown corner or a code out of range gets a message that names it. `ami/README.md`
 lists the parameters in full. The AMI model holds no noise, jitter, offset or package, and it does not
 train: `ctle_code` stays as you set it.
