@@ -1,5 +1,6 @@
 """Link model tests"""
 import json
+import types
 
 import numpy as np
 import pytest
@@ -596,3 +597,39 @@ def test_sampling_instants_after_the_aperture_land_on_known_offsets(ckd_ps, ckdb
     half = result["width_ui"] / 2
     assert np.allclose(where["early_ui"], half + expected / UI)
     assert np.allclose(where["late_ui"], half - expected / UI)
+
+
+def shunt_only_run(calls, converges=True):
+    """A stand-in for spice.run whose operating point converges only with the node shunt."""
+    def run(deck, workdir, name):
+        calls.append((name, deck))
+        if name.endswith("_op"):
+            if "rshunt" not in deck or not converges:
+                raise RuntimeError("ngspice failed: no operating point")
+            workdir.mkdir(parents=True, exist_ok=True)
+            (workdir / "nodes.txt").write_text("a = 5.000000e-01\n")
+        return "done"
+    return run
+
+
+SHUNT_DECK = "* op retry\nSOLVER_OPTIONS\nr1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n"
+
+
+def test_run_deck_solves_the_operating_point_again_with_a_shunt(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(measure_blocks.spice, "run", shunt_only_run(calls))
+    setup = types.SimpleNamespace(workdir=tmp_path)
+    measure_blocks.run_deck(setup, SHUNT_DECK, "retry")
+    print("runs:", [name for name, _ in calls])
+    assert [name for name, _ in calls] == ["retry_op", "retry_op", "retry"]
+    assert "rshunt=1e10" in calls[1][1]
+    final = calls[-1][1]
+    assert ".nodeset v(a)=5.000000e-01" in final and "rshunt" not in final
+
+
+def test_run_deck_without_any_operating_point_fails(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(measure_blocks.spice, "run", shunt_only_run(calls, converges=False))
+    with pytest.raises(measure_blocks.MeasureError, match="no operating point"):
+        measure_blocks.run_deck(types.SimpleNamespace(workdir=tmp_path), SHUNT_DECK, "retry")
+    assert [name for name, _ in calls] == ["retry_op", "retry_op"]
