@@ -293,12 +293,12 @@ def main(argv=None):
     folders = {corner: getattr(args, corner) for corner in CORNERS if getattr(args, corner)}
     if not folders:
         parser.error("give at least one of --tt, --slow and --fast")
-    if pathlib.Path(args.out).resolve() == TABLES_CPP and len(folders) < len(CORNERS):
+    shipped = pathlib.Path(args.out).resolve() == TABLES_CPP
+    if shipped and len(folders) < len(CORNERS):
         missing = ", ".join(corner for corner in CORNERS if corner not in folders)
         parser.error(f"{display_path(TABLES_CPP)} holds every corner, and {missing} is not given; "
                      "write a partial set elsewhere with --out (AMI_TABLES= with make)")
     try:
-        shipped = pathlib.Path(args.out).resolve() == TABLES_CPP
         ami_path = args.ami or (SHIPPED_AMI if shipped else pathlib.Path(args.out).parent / f"{ROOT_NAME}.ami")
         write(args.out, folders, ami_path=ami_path)
     except TablesError as error:
