@@ -36,13 +36,15 @@ ven12 en12 0 dc 0
 ven13 en13 0 dc 0
 ven14 en14 0 dc 0
 
-xctle inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 cal vcm ib_hf ib_mf ib_buf vdd 0 ctle
+xctle inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 cal vcm vcms ib_hf ib_mf ib_buf vdd 0 ctle
 
 * four slicer inputs and the route to them
 cslp outp 0 60f
 csln outn 0 60f
 cwp outp 0 60f
 cwn outn 0 60f
+
+* slicer trim bias, 10 uA into about 0.6 V
 
 .control
 echo "ctle: operating point"
@@ -52,9 +54,10 @@ let vcm_v = v(vcm)
 let ictle_ma = -i(vdd) * 1000
 let cm_hf_mv = 1000 * ((v(xctle.hf_p) + v(xctle.hf_n)) / 2 - v(vcm))
 let cm_mf_mv = 1000 * ((v(xctle.mf_p) + v(xctle.mf_n)) / 2 - v(vcm))
-let cm_out_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
-echo "vcm $&vcm_v V, supply current $&ictle_ma mA"
-echo "output cm against vcm: hf $&cm_hf_mv mV, mf $&cm_mf_mv mV, out $&cm_out_mv mV"
+let vcms_v = v(vcms)
+let cm_out_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcms))
+echo "vcm $&vcm_v V, vcms $&vcms_v V, supply current $&ictle_ma mA"
+echo "output cm against vcm: hf $&cm_hf_mv mV, mf $&cm_mf_mv mV; against vcms: out $&cm_out_mv mV"
 set supply = "$&vsup"
 
 echo "ctle: ac sweep per code"

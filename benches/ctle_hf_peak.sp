@@ -45,9 +45,10 @@ xdut inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en
 
 * load as in the lane: ctle_mf, then the buffer into four slicers and their route
 xmf outp outn mfp mfn vcm ib_mf vddl 0 ctle_mf
-xbuf mfp mfn bufp bufn vcm ib_buf vddl 0 ctle_buf
+xbuf mfp mfn bufp bufn vcm vcms ib_buf vddl 0 ctle_buf
 cbufp bufp 0 120f
 cbufn bufn 0 120f
+* slicer trim bias, 10 uA into about 0.6 V
 
 .control
 echo "ctle_hf_peak: operating point at code 0"

@@ -166,7 +166,7 @@ class Lane:
         deck += "vtxp txp 0 dc 0.6 ac 0.5\nvtxn txn 0 dc 0.6 ac 0.5 180\n"
         deck += "rtp txp txp_l 50\nrtn txn txn_l 50\n"
         deck += f"xch txp_l txn_l rxp rxn {self.channel}\n"
-        deck += "xafe rxp rxn vinp vinn " + " ".join(bus("en", 15)) + " cal vcm ibias vdd 0 rx_afe\n"
+        deck += "xafe rxp rxn vinp vinn " + " ".join(bus("en", 15)) + " cal vcm vcms ibias vdd 0 rx_afe\n"
         deck += "cvinp vinp 0 60f\ncvinn vinn 0 60f\n"
         deck += self.control_sources(scan_controls(0, 0))
         deck += ".save v(vinp) v(vinn)\n.control\n"
@@ -284,9 +284,12 @@ class Lane:
 # but at fast every stepping failed, and the sparse solver that did converge there took 33 minutes for
 # the transient against 21 under KLU. A 1 Tohm shunt on every node (rshunt) gives those noise nodes a DC
 # path, so KLU converges at all three corners without singular-matrix warnings; it adds 1 pA per volt,
-# and the fast lane's eye moved by 0.2 mV. The older settings stay behind it in case a netlist still
-# fails. Each run tries them in turn and says which one converged.
-SOLVER_TRIES = [".option klu noopiter rshunt=1e12", ".option klu noopiter", "* sparse solver"]
+# and the fast lane's eye moved by 0.2 mV. Where gmin stepping still fails (the lane with the slicers'
+# trim ladders and ctle_buf's vcms follower at tt), a 10 Gohm shunt lets source stepping through, as in
+# the model's deser run. The older settings stay behind them in case a netlist still fails. Each run
+# tries them in turn and says which one converged.
+SOLVER_TRIES = [".option klu noopiter rshunt=1e12", ".option klu noopiter rshunt=1e10", ".option klu noopiter",
+                "* sparse solver"]
 SOLVER_FAILURES = ("operating point could not be simulated", "singular matrix")
 
 

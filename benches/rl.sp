@@ -34,9 +34,10 @@ rsp sp cp 50
 rsn sn cn 50
 ccp cp rxp 100n
 ccn cn rxn 100n
-xafe rxp rxn vinp vinn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 cal vcm ibias vdd 0 rx_afe
+xafe rxp rxn vinp vinn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 cal vcm vcms ibias vdd 0 rx_afe
 cvinp vinp 0 60f
 cvinn vinn 0 60f
+* slicer trim bias, 10 uA into about 0.6 V
 
 .control
 ac dec 40 10meg 1g

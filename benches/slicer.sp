@@ -1,15 +1,19 @@
 * slicer input offset before and after trim
-* sit at the lane's vcm for the corner
-.param vcm={vdd < 1.17 ? 0.58 : (vdd > 1.23 ? 0.65 : 0.6)}
+* sit at the common mode that ctle_buf holds, 0.62 vdd
+.param vcm={0.62*vdd}
 
 * ramp window and trim code, set from the control block
-.param lo=-0.06 hi=0.06 ncyc=24
+.param lo=-0.12 hi=0.12 ncyc=41
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0
 
 * drive supply and clock, the clock through the interpolator's output resistance
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 rclk clks clk 200
+
+* feed the trim bias like a bias_gen mirror and the reference like ctle_buf's divider
+vcmsd vcmsd 0 {0.62*vdd}
+rcms vcmsd vcms 10k
 
 * ramp the differential input by one step a clock, through the buffer's output resistance
 * Decision k samples lo + k (hi - lo) / (ncyc - 1) at the edge 2.525 ns + k ns, after two cycles at lo.
@@ -28,7 +32,7 @@ vt5 trim5 0 {b5*vdd}
 vt6 trim6 0 {b6*vdd}
 
 * load q and qb like the deser flop and its route
-xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd 0 slicer
+xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vcms vdd 0 slicer
 cq q 0 10f
 cqb qb 0 10f
 
@@ -42,9 +46,9 @@ destroy all
 
 * find the untrimmed trip point on a coarse and then a fine ramp
 let code = 0
-let lo = -0.06
-let hi = 0.06
-let ncyc = 24
+let lo = -0.12
+let hi = 0.12
+let ncyc = 41
 let found = 1
 let pass = 0
 while pass < 2
@@ -90,17 +94,17 @@ while pass < 2
     echo "code $&code: no trip point between $&lo and $&hi V ($count zeros of $&ncyc)"
   end
   let found = found * inside
-  let lo = trip - 0.003
-  let hi = trip + 0.003
-  let ncyc = 13
+  let lo = trip - 0.004
+  let hi = trip + 0.004
+  let ncyc = 17
   let pass = pass + 1
 end
 let untrimmed = trip
 
 * search the code on a ramp of +-8 mV, up to four codes
-* The first code assumes an LSB of 2 mV. A result inside the window gives the next code from the slope measured
+* The first code assumes an LSB of 1.7 mV. A result inside the window gives the next code from the slope measured
 * on this sample, a miss halves the bracket of codes known to lie below and above the trip point.
-let lsb_guess = 0.002
+let lsb_guess = 0.0017
 let best_code = 0
 let best_trip = untrimmed
 let below = -64
@@ -204,7 +208,7 @@ if found = 1
   echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
   echo "offset_trimmed_mv = $&offset_trimmed_mv"
 else
-  echo "slicer offset bench: no untrimmed trip point between -60 and 60 mV, no figures printed"
+  echo "slicer offset bench: no untrimmed trip point between -120 and 120 mV, no figures printed"
 end
 .endc
 .end

@@ -123,20 +123,26 @@ xcm ctrl error cap_cmim w=7u l=7u
 * the current I_u of xdrv. I_u sets von_n through a long diode and, above the knee, the shift
 * current I_s = 0.75 I_u - I_knee. von_p follows from a replica inverter balanced at vcm.
 
-* reference, 11 uA
-* 2.2u/1u: 0.55 times ibn, the replica's share of the tt target
-xref sense ibn vss vss sg13_lv_nmos w=2.2u l=1u ad=0.748p as=0.748p pd=4.88u ps=4.88u
+* reference, 21 uA
+* 4u/1u: 1:1 with xbias, the replica's tt current over the copy ratio of 5.8
+xref sense ibn vss vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* replica gm cell, 1/38 of the stage's NMOS width
-* 0.65u: same length and switch density as the stage, gate shifted off vcm by its own string
-xrep rep_d rep_g rep_s vss sg13_lv_nmos w=0.65u l=0.13u ad=0.221p as=0.221p pd=2.0u ps=2.0u
-* 0.5u: 1/40 of xswn
-xreps rep_s von_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* 2.6u/0.5u diode: holds rep_d near the stage's output level
-xrepl rep_d rep_d vdd vdd sg13_lv_pmos w=2.6u l=0.5u ad=0.884p as=0.884p pd=5.88u ps=5.88u
-* 2.6u/0.5u: copies the replica current into sense; the length keeps the copy within a few
-* percent while sense moves 0.3 V over the corners
-xrepm sense rep_d vdd vdd sg13_lv_pmos w=2.6u l=0.5u ad=0.884p as=0.884p pd=5.88u ps=5.88u
+* replica gm cell, four fingers of xgmpn, 1/4 of the stage's NMOS width
+* A single 0.65u device gave 7.5 % sigma of stage current at slow_cold, because the kit's length
+* mismatch does not shrink with area, and it carried 16 uA/um where the gm fingers carry 20. The
+* four units are parallel here and are spread through the gm array in the layout.
+xrep0 rep_d rep_g rep_s vss sg13_lv_nmos w=1.525u l=0.13u ad=0.5185p as=0.5185p pd=3.73u ps=3.73u
+xrep1 rep_d rep_g rep_s vss sg13_lv_nmos w=1.525u l=0.13u ad=0.5185p as=0.5185p pd=3.73u ps=3.73u
+xrep2 rep_d rep_g rep_s vss sg13_lv_nmos w=1.525u l=0.13u ad=0.5185p as=0.5185p pd=3.73u ps=3.73u
+xrep3 rep_d rep_g rep_s vss sg13_lv_nmos w=1.525u l=0.13u ad=0.5185p as=0.5185p pd=3.73u ps=3.73u
+* 5u: 1/4 of xswn
+xreps rep_s von_n vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+* 23.2u/0.5u diode: holds rep_d near the stage's output level
+xrepl rep_d rep_d vdd vdd sg13_lv_pmos w=23.2u l=0.5u ng=4 ad=4.408p as=6.148p pd=24.72u ps=36.92u
+* 4u/0.5u: copies 1/5.8 of the replica current into sense. A 1:1 copy raised the loop's crossover
+* sixfold and left 24 deg of margin at fast. The length keeps the copy within a few percent while
+* sense moves 0.3 V over the corners.
+xrepm sense rep_d vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * replica string without bypass capacitors, so it adds no pole to the loop
 xrsrc rep_g shift_p vdd vdd sg13_lv_pmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xrrn rep_g vcm vss rppd w=0.5u l=38u
@@ -144,7 +150,7 @@ xrrp vcm rep_x vss rppd w=0.5u l=38u
 xrsnk rep_x shift_n vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * loop compensation
-* 58u x 58u: 5 pF, crossover 1.3 to 4.5 MHz with at least 80 deg of margin
+* 58u x 58u: 5 pF, crossover 2.3 to 7.4 MHz with at least 70 deg of margin
 xcc sense vdd cap_cmim w=58u l=58u
 
 * control current u
@@ -160,13 +166,24 @@ xlimn von_n von_n vss vss sg13_lv_nmos w=0.5u l=4u ad=0.17p as=0.17p pd=1.68u ps
 * A plain mirror of von_n let the nmos switches limit alone at fast and cold, and the CMFB, whose
 * devices sit behind the same switches, ran into the rail. The on-level is set instead so that a
 * replica inverter on both switches holds its output at vcm.
-* 0.65u: the replica gm cell again, with its pmos half at rep_x
-xbaln bal rep_g bal_n vss sg13_lv_nmos w=0.65u l=0.13u ad=0.221p as=0.221p pd=2.0u ps=2.0u
-xbalsn bal_n von_n vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* 0.9u, not the 1.3u of the replica ratio: with 1.3u the stage came out nmos-heavy and the
-* correction inverters sat 0.25 V below mid-rail; 0.9u puts them within 40 mV of vcm
-xbalp bal rep_x bal_p vdd sg13_lv_pmos w=0.9u l=0.13u ad=0.306p as=0.306p pd=2.48u ps=2.48u
-xbalsp bal_p von_p vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* replica inverter, one gm cell in four units of each half, spread through the gm array like the
+* replica. Single 0.65u and 0.9u devices moved von_p by 93 mV rms over mismatch at slow_cold, 6 %
+* of stage current, and their narrow-width offset needed a 0.9u pmos, not 1.3u, to sit near vcm.
+* 1.525u: one finger of xgmpn, on the replica's gate
+xbaln0 bal rep_g bal_n vss sg13_lv_nmos w=1.525u l=0.13u ad=0.5185p as=0.5185p pd=3.73u ps=3.73u
+xbaln1 bal rep_g bal_n vss sg13_lv_nmos w=1.525u l=0.13u ad=0.5185p as=0.5185p pd=3.73u ps=3.73u
+xbaln2 bal rep_g bal_n vss sg13_lv_nmos w=1.525u l=0.13u ad=0.5185p as=0.5185p pd=3.73u ps=3.73u
+xbaln3 bal rep_g bal_n vss sg13_lv_nmos w=1.525u l=0.13u ad=0.5185p as=0.5185p pd=3.73u ps=3.73u
+* 5u: 1/4 of xswn
+xbalsn bal_n von_n vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=0.95p as=1.7p pd=5.76u ps=11.36u
+* 3.05u: one finger of xgmpp, at rep_x; the replica ratio of 2 holds the correction inverters
+* within 70 mV of vcm at every corner
+xbalp0 bal rep_x bal_p vdd sg13_lv_pmos w=3.05u l=0.13u ad=1.037p as=1.037p pd=6.78u ps=6.78u
+xbalp1 bal rep_x bal_p vdd sg13_lv_pmos w=3.05u l=0.13u ad=1.037p as=1.037p pd=6.78u ps=6.78u
+xbalp2 bal rep_x bal_p vdd sg13_lv_pmos w=3.05u l=0.13u ad=1.037p as=1.037p pd=6.78u ps=6.78u
+xbalp3 bal rep_x bal_p vdd sg13_lv_pmos w=3.05u l=0.13u ad=1.037p as=1.037p pd=6.78u ps=6.78u
+* 10u: 1/4 of xswp
+xbalsp bal_p von_p vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 * 1u/1u: 5 uA tail for the balance amplifier
 xbalt bal_tail ibn vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * 2u/0.5u pair: von_p rises when the replica output sits above vcm

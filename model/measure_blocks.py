@@ -44,8 +44,8 @@ PULSE_POINTS = 20000
 PULSE_CENTRE_S = 1e-9
 ROUTE_CHECK_CODE = 8
 ROUTE_LIMIT_PCT = 5.0
-# ngspice runs side by side in one measurement
-MEASURE_WORKERS = 4
+# ngspice runs side by side in one measurement; set CATRX_MEASURE_WORKERS on a machine with fewer cores
+MEASURE_WORKERS = int(os.environ.get("CATRX_MEASURE_WORKERS", "4"))
 LOAD_HZ = 1e9
 BIAS_LINES = "ibias{s} 0 ibias{s} 50u\nrbias{s} ibias{s} 0 1meg\ncbias{s} ibias{s} 0 1p\n"
 
@@ -55,6 +55,8 @@ BUF_STEPS = 81
 
 # slicer
 SLICER_OUTPUT_F = 10e-15
+# vcms of the slicer decks until ctle_buf's run gives its level
+SLICER_COMMON_FRACTION = 0.62
 TRIP_CYCLES = 4
 TRIP_COUNTED = 3
 TRIP_WINDOW_V = 0.04
@@ -143,6 +145,11 @@ class Setup:
         self.slicer_ports = subckt_ports(self.cell_text, "slicer")
         self.trim_bits = trim_bits(self.slicer_ports)
         self.input_devices = gate_devices(self.cell_text, "slicer")
+        self.slicer_bias(SLICER_COMMON_FRACTION * self.vdd)
+
+    def slicer_bias(self, vcms_v):
+        """vcms that the slicer decks drive, as ctle_buf sets it."""
+        self.vcms_v = float(vcms_v)
 
     def preamble(self, title, options=""):
         return "\n".join([f"* {title}", self.header_lines, self.cell_lines, self.level_lines,
@@ -150,14 +157,21 @@ class Setup:
                           options, ""])
 
     def slicer(self, name, inp, inn, clock, trims, q, qb):
-        """Instance line of a slicer, ports by name so that the trim width follows the netlist."""
-        nodes = {"inp": inp, "inn": inn, "clk": clock, "q": q, "qb": qb, "vdd": "vdd", "vss": "0"}
+        """Instance line of a slicer, ports by name so that the trim width follows the netlist.
+
+        vcms is the node vcms (vcms_source drives it where no ctle_buf does).
+        """
+        nodes = {"inp": inp, "inn": inn, "clk": clock, "q": q, "qb": qb, "vcms": "vcms", "vdd": "vdd", "vss": "0"}
         for bit, node in enumerate(trims):
             nodes[f"trim{bit}"] = node
         missing = [port for port in self.slicer_ports if port not in nodes]
         if missing:
             raise MeasureError(f"no node for slicer port(s) {missing}")
         return f"x{name} " + " ".join(nodes[port] for port in self.slicer_ports) + " slicer\n"
+
+    def vcms_source(self):
+        """vcms held at the level ctle_buf gives it in the lane."""
+        return f"vvcms vcms 0 dc {self.vcms_v:.5g}\n" if "vcms" in self.slicer_ports else ""
 
 
 def _logical_lines(text):
@@ -307,7 +321,7 @@ def load_deck(setup, common_v):
     deck = setup.preamble("model slicer input capacitance", "SOLVER_OPTIONS")
     deck += controls(setup.vdd)
     deck += f"vinp inp 0 dc {common_v} ac 0.5\nvinn inn 0 dc {common_v} ac 0.5 180\n"
-    deck += slicer_loads(setup, "inp", "inn", "a")
+    deck += setup.vcms_source() + slicer_loads(setup, "inp", "inn", "a")
     deck += (f".control\nac lin 3 {0.5 * LOAD_HZ:g} {1.5 * LOAD_HZ:g}\n"
              f"let cin = -imag(i(vinp)) / (2 * pi * {LOAD_HZ:g} * 0.5)\n"
              "let c1 = cin[1]\necho \"cin = $&c1\"\nquit\n.endc\n.end\n")
@@ -331,7 +345,7 @@ def frontend_deck(setup, load_f):
     deck += BIAS_LINES.format(s="") + controls(setup.vdd)
     deck += ("vsp sp 0 dc 0.6 ac 0.5\nrsp sp spr 50\ncsp spr rxp 100n\n"
              "vsn sn 0 dc 0.6 ac 0.5 180\nrsn sn snr 50\ncsn snr rxn 100n\n")
-    deck += f"xafe rxp rxn vinp vinn {bus} cal vcm ibias vdd 0 rx_afe\n"
+    deck += f"xafe rxp rxn vinp vinn {bus} cal vcm vcms ibias vdd 0 rx_afe\n"
     deck += f"* four slicers and their route\ncvinp vinp 0 {load_f:.4g}\ncvinn vinn 0 {load_f:.4g}\n"
     # No .save, because ngspice keeps no noise data under one. Without sqrnoise set, onoise_total is
     # already the integrated rms voltage.
@@ -358,7 +372,7 @@ def route_deck(setup, load_f):
     deck += ("vtxp txp 0 dc 0.6 ac 0.5\nvtxn txn 0 dc 0.6 ac 0.5 180\n"
              "rtp txp txp_l 50\nrtn txn txn_l 50\n")
     deck += f"xch txp_l txn_l rxp rxn {setup.channel}\n"
-    deck += f"xafe rxp rxn vinp vinn {bus} cal vcm ibias vdd 0 rx_afe\n"
+    deck += f"xafe rxp rxn vinp vinn {bus} cal vcm vcms ibias vdd 0 rx_afe\n"
     deck += f"cvinp vinp 0 {load_f:.4g}\ncvinn vinn 0 {load_f:.4g}\n"
     points = int(round(ROUTE_STOP_HZ / ROUTE_STEP_HZ))
     deck += (f".save v(vinp) v(vinn)\n.control\nac lin {points} {ROUTE_STEP_HZ:g} {ROUTE_STOP_HZ:g}\n"
@@ -485,12 +499,12 @@ def buffer_deck(setup):
     deck += "xbias ibias ib0 ib1 ib2 vdd 0 bias_gen\nxterm tp tn vcm vdd 0 rx_term\n"
     deck += "* a floating sweep source, centred on vcm by two equal resistors that carry no net current\n"
     deck += "vdiff bufp bufn dc 0\nrcp bufp vcm 1k\nrcn bufn vcm 1k\n"
-    deck += "xbuf bufp bufn outp outn vcm ib2 vdd 0 ctle_buf\n"
+    deck += "xbuf bufp bufn outp outn vcm vcms ib2 vdd 0 ctle_buf\n"
     deck += slicer_loads(setup, "outp", "outn", "a")
     step = 2 * BUF_SWEEP_V / (BUF_STEPS - 1)
     deck += (f".control\ndc vdiff {-BUF_SWEEP_V} {BUF_SWEEP_V} {step:.6g}\n"
              "let vo = v(outp) - v(outn)\nlet vm = (v(outp) + v(outn)) / 2\nlet vi = v(bufp) - v(bufn)\n"
-             "wrdata buffer.txt vi vo vm v(vcm)\n")
+             "wrdata buffer.txt vi vo vm v(vcm) v(vcms)\n")
     deck += "quit\n.endc\n.end\n"
     return deck
 
@@ -498,8 +512,8 @@ def buffer_deck(setup):
 def measure_buffer(setup):
     log(f"ctle_buf: DC transfer over +-{BUF_SWEEP_V} V differential at its input")
     _, folder = run_deck(setup, buffer_deck(setup), "buffer")
-    data = read_columns(folder / "buffer.txt", 8)
-    vd, out, common, vcm = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    data = read_columns(folder / "buffer.txt", 10)
+    vd, out, common, vcm, vcms = data[:, 1], data[:, 3], data[:, 5], data[:, 7], data[:, 9]
     if data.shape[0] != BUF_STEPS or not np.allclose(vd, np.linspace(-BUF_SWEEP_V, BUF_SWEEP_V, BUF_STEPS),
                                                       atol=1e-6):
         raise MeasureError("the ctle_buf sweep did not cover its input range")
@@ -514,9 +528,11 @@ def measure_buffer(setup):
     compression_db = 20 * np.log10(np.abs(out[[0, -1]]) / np.abs(linear[[0, -1]]))
     log(f"ctle_buf: small-signal gain {gain:.3f}, {out[-1] * 1e3:.0f} mV out for "
         f"{linear[-1] * 1e3:.0f} mV linear ({compression_db.min():.2f} dB), output CM "
-        f"{common[centre]:.3f} V, vcm {vcm[centre]:.3f} V")
+        f"{common[centre]:.3f} V, vcm {vcm[centre]:.3f} V, vcms {vcms[centre]:.3f} V")
+    if not 0 < vcms[centre] < setup.vdd:
+        raise MeasureError(f"vcms at {vcms[centre]:.3g} V lies outside the supply")
     return {"buf_in_v": linear, "buf_out_v": out, "gain": gain, "output_cm_v": common[centre],
-            "vcm_v": vcm[centre]}
+            "vcm_v": vcm[centre], "vcms_v": vcms[centre]}
 
 
 # slicer
@@ -531,7 +547,7 @@ def trim_levels(setup, code):
 def slicer_under_test(setup):
     """One slicer on inp, inn and clk, its trim lines at zero and its outputs loaded."""
     trims = [f"t{bit}" for bit in range(setup.trim_bits)]
-    lines = "".join(f"vt{bit} t{bit} 0 0\n" for bit in range(setup.trim_bits))
+    lines = "".join(f"vt{bit} t{bit} 0 0\n" for bit in range(setup.trim_bits)) + setup.vcms_source()
     lines += setup.slicer("dut", "inp", "inn", "clk", trims, "q", "qb")
     return lines + f"cq q 0 {SLICER_OUTPUT_F:.3g}\ncqb qb 0 {SLICER_OUTPUT_F:.3g}\n"
 
@@ -666,7 +682,7 @@ def kick_deck(setup, common_v):
              f"vsn sn 0 sin({common_v} {-KICK_SINE_V / 2} {KICK_SINE_HZ:g})\n"
              f"rsp sp inp {KICK_SOURCE_OHM}\nrsn sn inn {KICK_SOURCE_OHM}\n"
              f"cinp inp 0 {KICK_SOURCE_F:.3g}\ncinn inn 0 {KICK_SOURCE_F:.3g}\n")
-    deck += "vtz tz 0 0\n"
+    deck += "vtz tz 0 0\n" + setup.vcms_source()
     deck += setup.slicer("dut", "inp", "inn", "clk", ["tz"] * setup.trim_bits, "q", "qb")
     deck += setup.slicer("nbr", "inp", "inn", "clkb", ["tz"] * setup.trim_bits, "qn", "qnb")
     deck += "".join(f"c{n} {n} 0 {SLICER_OUTPUT_F:.3g}\n" for n in ("q", "qb", "qn", "qnb"))
@@ -905,16 +921,17 @@ def measure(header, netlist, workdir, corner_vdd, corner="tt", channel=CHANNEL):
     started = clock.perf_counter()
     setup = Setup(header, netlist, workdir, corner_vdd, corner, channel)
     log(f"corner {setup.corner}, vdd {setup.vdd} V, {setup.temp_c:g} C, {setup.trim_bits}-bit slicer trim, "
-        f"run folder {setup.workdir}")
+        f"run folder {setup.workdir}, {MEASURE_WORKERS} ngspice runs at a time")
 
-    # four ngspice runs at a time, each job started once its inputs exist; the front end's run is the
-    # longest, so the others finish beside it (each run is its own deck, so the tables don't depend on
-    # the order)
+    # MEASURE_WORKERS ngspice runs at a time, each job started once its inputs exist; the front end's run
+    # is the longest, so the others finish beside it (each run is its own deck, so the tables don't
+    # depend on the order)
     with concurrent.futures.ThreadPoolExecutor(max_workers=MEASURE_WORKERS) as pool:
         buffer_job = pool.submit(measure_buffer, setup)
         path_job = pool.submit(measure_clock_path, setup)
         buffer = buffer_job.result()
         common = buffer["output_cm_v"]
+        setup.slicer_bias(buffer["vcms_v"])
         load_f = measure_load(setup, common)
         frontend_job = pool.submit(measure_frontend, setup, load_f)
         route_job = pool.submit(measure_route, setup, load_f)

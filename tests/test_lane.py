@@ -131,7 +131,7 @@ def test_run_deck_moves_to_next_solver(monkeypatch, tmp_path, failure):
 
 def test_run_deck_gives_up_after_every_setting(monkeypatch, tmp_path):
     failure = "Warning: singular matrix:  check node x.an"
-    calls = _scripted_runs(monkeypatch, tmp_path, [failure] * 3)
+    calls = _scripted_runs(monkeypatch, tmp_path, [failure] * len(lane.SOLVER_TRIES))
     with pytest.raises(RuntimeError):
         lane.run_deck("t\nSOLVER_OPTIONS\n.end\n", tmp_path, "scan")
     assert len(calls) == len(lane.SOLVER_TRIES)

@@ -406,7 +406,7 @@ def test_training_point_needs_a_run_result(tmp_path):
 
 SLICER_TEXT = """* slicer
 .subckt slicer inp inn clk trim0 trim1 trim2
-+ trim3 trim4 trim5 trim6 q qb vdd vss
++ trim3 trim4 trim5 trim6 q qb vcms vdd vss
 xminp dip inp tail vss sg13_lv_nmos w=1u l=0.13u
 xminn din inn tail vss sg13_lv_nmos w=1u l=0.13u
 xmtail tail clk vss vss sg13_lv_nmos w=1u l=0.13u
@@ -423,6 +423,28 @@ def test_slicer_ports_give_the_trim_width():
         measure_blocks.trim_bits(["inp", "trim0", "trim2"])
     with pytest.raises(measure_blocks.MeasureError):
         measure_blocks.subckt_ports(SLICER_TEXT, "pi")
+
+
+def test_slicer_instance_takes_vcms(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(SLICER_TEXT)
+    setup = measure_blocks.Setup(None, netlist, tmp_path, 1.2, "tt")
+    assert setup.vcms_source() == "vvcms vcms 0 dc 0.744\n"
+
+    setup.slicer_bias(0.75)
+    line = setup.slicer("dut", "inp", "inn", "clk", ["tz"] * 7, "q", "qb")
+    assert line == "xdut inp inn clk tz tz tz tz tz tz tz q qb vcms vdd 0 slicer\n"
+    assert setup.vcms_source() == "vvcms vcms 0 dc 0.75\n"
+
+
+def test_trim_levels_are_sign_magnitude_with_the_sign_last(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(SLICER_TEXT)
+    setup = measure_blocks.Setup(None, netlist, tmp_path, 1.2, "tt")
+    assert measure_blocks.trim_levels(setup, 5) == [1.2, 0, 1.2, 0, 0, 0, 0.0]
+    assert measure_blocks.trim_levels(setup, -5) == [1.2, 0, 1.2, 0, 0, 0, 1.2]
+    assert measure_blocks.trim_levels(setup, 63) == [1.2] * 6 + [0.0]
+    assert measure_blocks.trim_levels(setup, 0) == [0] * 6 + [0.0]
 
 
 def test_missing_or_garbled_figures_fail():

@@ -67,13 +67,17 @@ rib ibn vss 10k
 .ends ctle_mf
 """
 
+# outputs held on vcms, a bypassed 5/8 divider as in the block
 blocks["ctle_buf"] = """* ctle_buf stand-in
-.subckt ctle_buf inp inn outp outn vcm ibn vdd vss
+.subckt ctle_buf inp inn outp outn vcm vcms ibn vdd vss
 bvd vd vss v=0.9*v(inp,inn)
 rpole vd od 1k
 cpole od vss 0.05p
-bop outp_src vss v=v(vcm)+0.5*v(od)
-bon outn_src vss v=v(vcm)-0.5*v(od)
+bcms vcms_src vss v=0.625*v(vdd,vss)
+rcms vcms_src vcms 10k
+ccms vcms vss 10p
+bop outp_src vss v=v(vcms)+0.5*v(od)
+bon outn_src vss v=v(vcms)-0.5*v(od)
 rop outp_src outp 300
 ron outn_src outn 300
 rib ibn vss 10k
@@ -126,7 +130,7 @@ DIGITAL_MODELS = """.model si_adc adc_bridge(in_low=0.5 in_high=0.7)
 """
 
 blocks["slicer"] = f"""* slicer stand-in
-.subckt slicer inp inn clk {bits("trim", 7)} q qb vdd vss
+.subckt slicer inp inn clk {bits("trim", 7)} q qb vcms vdd vss
 bcmp cmp vss v=(v(inp,inn)>0) ? 1.2 : 0
 bclk clkn vss v=(v(clk)>0.5*v(vdd)) ? 1.2 : 0
 aadc [cmp clkn] [dcmp dclk] si_adc

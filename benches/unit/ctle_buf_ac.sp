@@ -23,14 +23,14 @@ vinn inn inn0 dc 0 ac 0.5 180
 
 * four slicer inputs of 15 fF a side; the route is inside the block
 vmeas vdd vdd_buf dc 0
-xbuf inp inn outp outn vcm ib_buf vdd_buf 0 ctle_buf
+xbuf inp inn outp outn vcm vcms ib_buf vdd_buf 0 ctle_buf
 cslp outp 0 60f
 csln outn 0 60f
 
 .control
 echo "ctle_buf: operating point"
 op
-let cm_error_mv = ((v(outp)+v(outn))/2 - v(vcm))*1000
+let cm_error_mv = ((v(outp)+v(outn))/2 - v(vcms))*1000
 let power_uw = i(vmeas)*v(vdd)*1e6
 let i_stage_ua = i(vmeas)*1e6
 let shift_n_mv = (v(xbuf.inp_n) - v(inp))*1000
@@ -39,7 +39,7 @@ let von_n = v(xbuf.von_n)
 let von_p = v(xbuf.von_p)
 let src_n_mv = v(xbuf.srcn)*1000
 let src_p_mv = (v(vdd_buf) - v(xbuf.srcp))*1000
-print v(vcm) cm_error_mv power_uw i_stage_ua
+print v(vcm) v(vcms) cm_error_mv power_uw i_stage_ua
 let in_dc_na = i(vinp)*1e9
 print shift_n_mv shift_p_mv von_n von_p src_n_mv src_p_mv in_dc_na
 

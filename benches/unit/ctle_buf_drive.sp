@@ -32,22 +32,23 @@ ecm in 0 vcm 0 1
 
 * loops closed, into four slicer inputs a side; this copy also takes the missing-bias test
 vmeas vdd vdd1 dc 0
-xbuf1 in in c1 d1 vcm ib_buf1 vdd1 0 ctle_buf
+xbuf1 in in c1 d1 vcm vcms1 ib_buf1 vdd1 0 ctle_buf
 cs1 c1 0 60f
 cs2 d1 0 60f
 
-* Hold the nodes after the drive loop's sense node in one copy, and the balance replica's output
-* in another, with 1 F: the operating point is unchanged and that loop is open at AC, so
+* Hold the nodes after the drive loop's sense node in one copy, and the balance amplifier's mirror
+* and tail in another, with 1 F: the operating point is unchanged and that loop is open at AC, so
 * T = Zopen/Zclosed - 1 at the node where the test current goes in.
-xbuf2 in in c2 d2 vcm ib_buf2 vdd 0 ctle_buf
+xbuf2 in in c2 d2 vcm vcms2 ib_buf2 vdd 0 ctle_buf
 cs3 c2 0 60f
 cs4 d2 0 60f
 chold2n xbuf2.von_n 0 1
 chold2s xbuf2.shift_n 0 1
-xbuf3 in in c3 d3 vcm ib_buf3 vdd 0 ctle_buf
+xbuf3 in in c3 d3 vcm vcms3 ib_buf3 vdd 0 ctle_buf
 cs5 c3 0 60f
 cs6 d3 0 60f
-chold3 xbuf3.bal 0 1
+chold3 xbuf3.bal_m 0 1
+chold3t xbuf3.bal_tail 0 1
 
 * test currents
 isense1 0 xbuf1.sense dc 0 ac 1
@@ -107,7 +108,8 @@ let off_i_stage_ua = i(vmeas)*1e6
 let off_shift_mv = (v(xbuf1.inp_n) - v(in))*1000
 let off_von_n = v(xbuf1.von_n)
 let off_von_p = v(xbuf1.von_p)
-let off_cm_mv = ((v(c1)+v(d1))/2 - v(vcm))*1000
-print off_i_stage_ua off_shift_mv off_von_n off_von_p off_cm_mv
+let off_cm_mv = ((v(c1)+v(d1))/2 - v(vcms1))*1000
+let off_vcms_ratio = v(vcms1)/v(vdd)
+print off_i_stage_ua off_shift_mv off_von_n off_von_p off_cm_mv off_vcms_ratio
 .endc
 .end

@@ -36,7 +36,7 @@ cbias2 ibias2 0 1p
 xbias2 ibias2 ib_hf2 ib_mf2 ib_buf2 vdd 0 bias_gen
 rhf2 ib_hf2 0 20k
 xmfb bp bn mfp mfn vcm ib_mf2 vdd 0 ctle_mf
-xbufb mfp mfn bufbp bufbn vcm ib_buf2 vdd 0 ctle_buf
+xbufb mfp mfn bufbp bufbn vcm vcms2 ib_buf2 vdd 0 ctle_buf
 
 * ctle_buf driven on its own, loaded by the four slicers, two of them in evaluation
 vdc cp cn dc 0
@@ -48,11 +48,11 @@ cbias3 ibias3 0 1p
 xbias3 ibias3 ib_hf3 ib_mf3 ib_buf3 vdd 0 bias_gen
 rhf3 ib_hf3 0 20k
 rmf3 ib_mf3 0 20k
-xbufc cp cn outp outn vcm ib_buf3 vdd 0 ctle_buf
-xs0 outp outn ckh tz tz tz tz tz tz tz q0 qb0 vdd 0 slicer
-xs1 outp outn ckl tz tz tz tz tz tz tz q1 qb1 vdd 0 slicer
-xs2 outp outn ckh tz tz tz tz tz tz tz q2 qb2 vdd 0 slicer
-xs3 outp outn ckl tz tz tz tz tz tz tz q3 qb3 vdd 0 slicer
+xbufc cp cn outp outn vcm vcms ib_buf3 vdd 0 ctle_buf
+xs0 outp outn ckh tz tz tz tz tz tz tz q0 qb0 vcms vdd 0 slicer
+xs1 outp outn ckl tz tz tz tz tz tz tz q1 qb1 vcms vdd 0 slicer
+xs2 outp outn ckh tz tz tz tz tz tz tz q2 qb2 vcms vdd 0 slicer
+xs3 outp outn ckl tz tz tz tz tz tz tz q3 qb3 vcms vdd 0 slicer
 cq0 q0 0 10f
 cq1 q1 0 10f
 cq2 q2 0 10f

@@ -42,7 +42,7 @@ xdut inp inn outp outn en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en
 
 * load: the mid-band stage and the buffer into the slicers
 xmf outp outn mfp mfn vcm ibmf vddl 0 ctle_mf
-xbuf mfp mfn bufp bufn vcm ibbuf vddl 0 ctle_buf
+xbuf mfp mfn bufp bufn vcm vcms ibbuf vddl 0 ctle_buf
 cbufp bufp 0 120f
 cbufn bufn 0 120f
 

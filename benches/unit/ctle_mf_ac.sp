@@ -13,6 +13,7 @@ iref 0 ibias dc 50u
 rref ibias 0 1meg
 cref ibias 0 1p
 xbias ibias ib_hf ib_mf ib_buf vdd 0 bias_gen
+* sink for the four trim outputs
 rhf ib_hf 0 20k
 
 * differential drive at vcm
@@ -24,7 +25,7 @@ vinn inn inn0 dc 0 ac 0.5 180
 * stage under test into its real load
 vmeas vdd vdd_mf dc 0
 xmf inp inn mfp mfn vcm ib_mf vdd_mf 0 ctle_mf
-xbuf mfp mfn outp outn vcm ib_buf vdd 0 ctle_buf
+xbuf mfp mfn outp outn vcm vcms ib_buf vdd 0 ctle_buf
 cslp outp 0 60f
 csln outn 0 60f
 

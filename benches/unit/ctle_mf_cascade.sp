@@ -14,6 +14,7 @@ rref ibias 0 1meg
 cref ibias 0 1p
 vmbias vdd vdd_bias dc 0
 xbias ibias ib_hf ib_mf ib_buf vdd_bias 0 bias_gen
+* sink for the four trim outputs
 rhf ib_hf 0 20k
 
 * differential drive at vcm
@@ -26,7 +27,7 @@ vinn inn inn0 dc 0 ac 0.5 180
 vmmf vdd vdd_mf dc 0
 vmbuf vdd vdd_buf dc 0
 xmf inp inn mfp mfn vcm ib_mf vdd_mf 0 ctle_mf
-xbuf mfp mfn outp outn vcm ib_buf vdd_buf 0 ctle_buf
+xbuf mfp mfn outp outn vcm vcms ib_buf vdd_buf 0 ctle_buf
 cslp outp 0 60f
 csln outn 0 60f
 
@@ -39,7 +40,7 @@ let bias_uw = i(vmbias)*v(vdd)*1e6
 let total_uw = mf_uw + buf_uw + bias_uw
 let mf_i_ua = i(vmmf)*1e6
 let buf_i_ua = i(vmbuf)*1e6
-let out_cm_error_mv = ((v(outp)+v(outn))/2 - v(vcm))*1000
+let out_cm_error_mv = ((v(outp)+v(outn))/2 - v(vcms))*1000
 let out_offset_mv = (v(outp)-v(outn))*1000
 print mf_uw buf_uw bias_uw total_uw mf_i_ua buf_i_ua out_cm_error_mv out_offset_mv
 

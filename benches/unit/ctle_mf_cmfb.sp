@@ -13,11 +13,13 @@ iref1 0 ibias1 dc 50u
 rref1 ibias1 0 1meg
 cref1 ibias1 0 1p
 xbias1 ibias1 ib_hf1 ib_mf1 ib_buf1 vdd 0 bias_gen
+* sink for the four trim outputs
 rhf1 ib_hf1 0 20k
 iref2 0 ibias2 dc 50u
 rref2 ibias2 0 1meg
 cref2 ibias2 0 1p
 xbias2 ibias2 ib_hf2 ib_mf2 ib_buf2 vdd 0 bias_gen
+* sink for the four trim outputs
 rhf2 ib_hf2 0 20k
 
 * inputs at vcm plus a common-mode step from the stage before
@@ -26,14 +28,14 @@ vcmshift in in0 dc 0 pulse(0 0.02 10n 0.1n 0.1n 100n 200n)
 
 * loop closed
 xmf1 in in a1 b1 vcm ib_mf1 vdd 0 ctle_mf
-xbuf1 a1 b1 c1 d1 vcm ib_buf1 vdd 0 ctle_buf
+xbuf1 a1 b1 c1 d1 vcm vcms1 ib_buf1 vdd 0 ctle_buf
 cs1 c1 0 60f
 cs2 d1 0 60f
 
 * Hold the control node of the reference copy with 1 F: the operating point is unchanged and the
 * loop is open at AC, so T = Zopen/Zclosed - 1 at the outputs.
 xmf2 in in a2 b2 vcm ib_mf2 vdd 0 ctle_mf
-xbuf2 a2 b2 c2 d2 vcm ib_buf2 vdd 0 ctle_buf
+xbuf2 a2 b2 c2 d2 vcm vcms2 ib_buf2 vdd 0 ctle_buf
 cs3 c2 0 60f
 cs4 d2 0 60f
 chold xmf2.ctrl 0 1

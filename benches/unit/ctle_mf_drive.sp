@@ -13,16 +13,19 @@ iref1 0 ibias1 dc 50u
 rref1 ibias1 0 1meg
 cref1 ibias1 0 1p
 xbias1 ibias1 ib_hf1 ib_mf1 ib_buf1 vdd 0 bias_gen
+* sink for the four trim outputs
 rhf1 ib_hf1 0 20k
 iref2 0 ibias2 dc 50u
 rref2 ibias2 0 1meg
 cref2 ibias2 0 1p
 xbias2 ibias2 ib_hf2 ib_mf2 ib_buf2 vdd 0 bias_gen
+* sink for the four trim outputs
 rhf2 ib_hf2 0 20k
 iref3 0 ibias3 dc 50u
 rref3 ibias3 0 1meg
 cref3 ibias3 0 1p
 xbias3 ibias3 ib_hf3 ib_mf3 ib_buf3 vdd 0 bias_gen
+* sink for the four trim outputs
 rhf3 ib_hf3 0 20k
 
 * inputs at vcm
@@ -31,7 +34,7 @@ ecm in 0 vcm 0 1
 * loops closed; this copy also takes the missing-bias test
 vmeas vdd vdd1 dc 0
 xmf1 in in a1 b1 vcm ib_mf1 vdd1 0 ctle_mf
-xbuf1 a1 b1 c1 d1 vcm ib_buf1 vdd 0 ctle_buf
+xbuf1 a1 b1 c1 d1 vcm vcms1 ib_buf1 vdd 0 ctle_buf
 cs1 c1 0 60f
 cs2 d1 0 60f
 
@@ -39,13 +42,13 @@ cs2 d1 0 60f
 * in another, with 1 F: the operating point is unchanged and that loop is open at AC, so
 * T = Zopen/Zclosed - 1 at the node where the test current goes in.
 xmf2 in in a2 b2 vcm ib_mf2 vdd 0 ctle_mf
-xbuf2 a2 b2 c2 d2 vcm ib_buf2 vdd 0 ctle_buf
+xbuf2 a2 b2 c2 d2 vcm vcms2 ib_buf2 vdd 0 ctle_buf
 cs3 c2 0 60f
 cs4 d2 0 60f
 chold2n xmf2.von_n 0 1
 chold2s xmf2.shift_n 0 1
 xmf3 in in a3 b3 vcm ib_mf3 vdd 0 ctle_mf
-xbuf3 a3 b3 c3 d3 vcm ib_buf3 vdd 0 ctle_buf
+xbuf3 a3 b3 c3 d3 vcm vcms3 ib_buf3 vdd 0 ctle_buf
 cs5 c3 0 60f
 cs6 d3 0 60f
 chold3 xmf3.bal 0 1

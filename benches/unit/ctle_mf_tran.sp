@@ -13,6 +13,7 @@ iref 0 ibias dc 50u
 rref ibias 0 1meg
 cref ibias 0 1p
 xbias ibias ib_hf ib_mf ib_buf vdd 0 bias_gen
+* sink for the four trim outputs
 rhf ib_hf 0 20k
 
 * 200 mV peak a side, opposite phases, about vcm
@@ -23,7 +24,7 @@ vsign inn inn0 dc 0 ac 0.5 180 sin(0 -0.1 1g)
 
 * two stages into four slicer inputs a side
 xmf inp inn mfp mfn vcm ib_mf vdd 0 ctle_mf
-xbuf mfp mfn outp outn vcm ib_buf vdd 0 ctle_buf
+xbuf mfp mfn outp outn vcm vcms ib_buf vdd 0 ctle_buf
 cslp outp 0 60f
 csln outn 0 60f
 
@@ -41,7 +42,7 @@ echo "large signal: 1 GHz"
 tran 2p 30n 20n
 let vmf = v(mfp)-v(mfn)
 let vout = v(outp)-v(outn)
-let cmout = (v(outp)+v(outn))/2 - v(vcm)
+let cmout = (v(outp)+v(outn))/2 - v(vcms)
 meas tran mf_pp_1g pp vmf from=20n to=30n
 meas tran out_pp_1g pp vout from=20n to=30n
 meas tran cm_shift_1g avg cmout from=20n to=30n
@@ -57,7 +58,7 @@ alter @vsign[sin] = [ 0 -0.1 10meg ]
 tran 20p 300n 200n
 let vmf = v(mfp)-v(mfn)
 let vout = v(outp)-v(outn)
-let cmout = (v(outp)+v(outn))/2 - v(vcm)
+let cmout = (v(outp)+v(outn))/2 - v(vcms)
 meas tran mf_pp_10m pp vmf from=200n to=300n
 meas tran out_pp_10m pp vout from=200n to=300n
 meas tran cm_shift_10m avg cmout from=200n to=300n

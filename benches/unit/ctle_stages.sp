@@ -49,16 +49,16 @@ ven14 en14 0 dc 0
 * join the stages as blocks/levels/ctle.sp does
 xhf inp inn hf_p hf_n en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 cal vcm ib_hf vddhf 0 ctle_hf
 xmf hf_p hf_n mf_p mf_n vcm ib_mf vddmf 0 ctle_mf
-xbuf mf_p mf_n outp outn vcm ib_buf vddbuf 0 ctle_buf
+xbuf mf_p mf_n outp outn vcm vcms ib_buf vddbuf 0 ctle_buf
 
 * load with four slicers, two in evaluation and two in reset, as ckd and ckdb leave them
 vckh ckh 0 {vdd}
 vckl ckl 0 0
 vtrim trim 0 0
-xsl0 outp outn ckh trim trim trim trim trim trim trim q0 qb0 vddsl 0 slicer
-xsl1 outp outn ckl trim trim trim trim trim trim trim q1 qb1 vddsl 0 slicer
-xsl2 outp outn ckh trim trim trim trim trim trim trim q2 qb2 vddsl 0 slicer
-xsl3 outp outn ckl trim trim trim trim trim trim trim q3 qb3 vddsl 0 slicer
+xsl0 outp outn ckh trim trim trim trim trim trim trim q0 qb0 vcms vddsl 0 slicer
+xsl1 outp outn ckl trim trim trim trim trim trim trim q1 qb1 vcms vddsl 0 slicer
+xsl2 outp outn ckh trim trim trim trim trim trim trim q2 qb2 vcms vddsl 0 slicer
+xsl3 outp outn ckl trim trim trim trim trim trim trim q3 qb3 vcms vddsl 0 slicer
 cq0 q0 0 5f
 cqb0 qb0 0 5f
 cq1 q1 0 5f
@@ -83,8 +83,11 @@ let i_buf_ua = -i(vddbuf) * 1e6
 let i_ctle_ua = i_hf_ua + i_mf_ua + i_buf_ua
 let cm_hf_mv = 1000 * ((v(hf_p) + v(hf_n)) / 2 - v(vcm))
 let cm_mf_mv = 1000 * ((v(mf_p) + v(mf_n)) / 2 - v(vcm))
-let cm_out_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+let vcms_v = v(vcms)
+* ctle_buf holds its outputs on vcms, the slicers' common mode
+let cm_out_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcms))
 echo "vcm_v = $&vcm_v"
+echo "vcms_v = $&vcms_v"
 echo "i_hf_ua = $&i_hf_ua"
 echo "i_mf_ua = $&i_mf_ua"
 echo "i_buf_ua = $&i_buf_ua"

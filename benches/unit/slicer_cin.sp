@@ -1,12 +1,16 @@
 * slicer input capacitance in both clock phases
 .include ../../blocks/slicer.sp
 
-* pick vcm for the corner from its supply
-.param vcm={vdd < 1.17 ? 0.58 : (vdd > 1.23 ? 0.65 : 0.6)}
+* sit at the common mode that ctle_buf holds, 0.62 vdd
+.param vcm={0.62*vdd}
 
 * hold the clock at a level set from the control block
 vdd vdd 0 {vdd}
 vclk clk 0 0
+
+* feed the trim bias like a bias_gen mirror and the reference like ctle_buf's divider
+vcmsd vcmsd 0 {0.62*vdd}
+rcms vcmsd vcms 10k
 
 * offset the input by 10 mV so the latch settles to one side
 vinp inp 0 dc {vcm+5m} ac 1
@@ -21,7 +25,7 @@ vt4 trim4 0 0
 vt5 trim5 0 0
 vt6 trim6 0 0
 
-xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd 0 slicer
+xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vcms vdd 0 slicer
 cq q 0 10f
 cqb qb 0 10f
 

@@ -1,8 +1,8 @@
 * slicer kickback with an antiphase neighbour on the same inputs
 .include ../../blocks/slicer.sp
 
-* pick vcm for the corner from its supply
-.param vcm={vdd < 1.17 ? 0.58 : (vdd > 1.23 ? 0.65 : 0.6)}
+* sit at the common mode that ctle_buf holds, 0.62 vdd
+.param vcm={0.62*vdd}
 .param rsrc=400
 .param csrc=60f
 
@@ -10,6 +10,10 @@
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 vclkb clkb 0 pulse({vdd} 0 0.5n 50p 50p 450p 1n)
+
+* feed the trim bias like a bias_gen mirror and the reference like ctle_buf's divider
+vcmsd vcmsd 0 {0.62*vdd}
+rcms vcmsd vcms 10k
 
 * model the buffer output, with a slow sine so both slicers decide both ways
 vsp sp 0 sin({vcm} 10m 62.5meg)
@@ -29,8 +33,8 @@ vt5 trim5 0 0
 vt6 trim6 0 0
 
 * place the slicer under test and its neighbour on the shared nodes
-xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd 0 slicer
-xnbr inp inn clkb trim0 trim1 trim2 trim3 trim4 trim5 trim6 qn qnb vdd 0 slicer
+xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vcms vdd 0 slicer
+xnbr inp inn clkb trim0 trim1 trim2 trim3 trim4 trim5 trim6 qn qnb vcms vdd 0 slicer
 * load every output like the deser flop and its route
 cq q 0 10f
 cqb qb 0 10f

@@ -1,13 +1,17 @@
 * slicer supply and clock power at 1 GHz
 .include ../../blocks/slicer.sp
 
-* pick vcm for the corner from its supply
-.param vcm={vdd < 1.17 ? 0.58 : (vdd > 1.23 ? 0.65 : 0.6)}
+* sit at the common mode that ctle_buf holds, 0.62 vdd
+.param vcm={0.62*vdd}
 .param vd=20m
 
 * drive supply and clock
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
+
+* feed the trim bias like a bias_gen mirror and the reference like ctle_buf's divider
+vcmsd vcmsd 0 {0.62*vdd}
+rcms vcmsd vcms 10k
 
 * flip the input every cycle so q toggles at the full rate
 vinp inp 0 pulse({vcm-vd/2} {vcm+vd/2} 0 10p 10p {1n-10p} 2n)
@@ -22,7 +26,7 @@ vt4 trim4 0 0
 vt5 trim5 0 0
 vt6 trim6 0 0
 
-xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd 0 slicer
+xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vcms vdd 0 slicer
 * load q and qb like the deser flop and its route
 cq q 0 10f
 cqb qb 0 10f

@@ -1,8 +1,8 @@
 * slicer trim transfer curve
 .include ../../blocks/slicer.sp
 
-* pick vcm for the corner from its supply
-.param vcm={vdd < 1.17 ? 0.58 : (vdd > 1.23 ? 0.65 : 0.6)}
+* sit at the common mode that ctle_buf holds, 0.62 vdd
+.param vcm={0.62*vdd}
 
 * ramp window and trim code, set from the control block
 .param lo=-0.2 hi=0 ncyc=41
@@ -12,6 +12,10 @@
 vdd vdd 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 rclk clks clk 200
+
+* feed the trim bias like a bias_gen mirror and the reference like ctle_buf's divider
+vcmsd vcmsd 0 {0.62*vdd}
+rcms vcmsd vcms 10k
 
 * ramp the differential input by one step a clock, through the buffer's output resistance
 * Decision k samples lo + k (hi - lo) / (ncyc - 1) at the edge 2.525 ns + k ns, after two cycles at lo.
@@ -30,7 +34,7 @@ vt5 trim5 0 {b5*vdd}
 vt6 trim6 0 {b6*vdd}
 
 * load q and qb like the deser flop and its route
-xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd 0 slicer
+xdut inp inn clk trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vcms vdd 0 slicer
 cq q 0 10f
 cqb qb 0 10f
 

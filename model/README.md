@@ -67,18 +67,25 @@ passes through.
 `build/model/tt/tables.npz` and prints the key numbers. Beside the tables it
 writes the pulse response per code (`pulses.npz`, with a short summary in `pulses.txt`) and the front
 end's own response per code from pad to slicer inputs, with its input impedance and impulse response
-(`frontend.npz`). Under signoff it takes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It runs two
-ngspice processes at a time and never uses KLU, which breaks `.noise`.
+(`frontend.npz`). Under signoff it takes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. It runs four
+ngspice processes at a time, or as many as `CATRX_MEASURE_WORKERS` says, and never uses KLU, which
+breaks `.noise`.
 
 | table | how it is measured |
 |---|---|
 | pulse per code | AC of rx_pad, rx_term, the three CTLE stages and bias_gen, loaded by the slicers' input capacitance, times the channel's S21 from the RLGC in `channel/stripline.py` into the front end's input impedance; checked at code 8 against the AC route through `channel/ch14.sp` |
-| ctle_buf transfer | DC sweep of ctle_buf loaded by four slicers, up to 800 mV differential at its input |
+| ctle_buf transfer | DC sweep of ctle_buf loaded by four slicers, each fed by its own bias_gen trim output, up to 800 mV differential at its input |
 | CTLE noise and offset | `.noise` and operating point at codes 0, 8 and 15, interpolated between them |
 | slicer trim | trip point by bisection at codes 0, +-63 and +-31 |
 | kick and slicer noise | a slicer with an antiphase neighbour on a 400 ohm, 60 fF source; the noise is estimated from the input pair's gm integrated over each evaluation, as sqrt(8 kT gamma / (G_inp + G_inn)) with gamma 1, because ngspice devices are silent in transient |
 | interpolator delay | the clock path through clk_rx and both interpolators at code 0, plus the stepped 64-code sweep of `catrx/pi_sweep.py` on bench phases |
 | deserialiser latency | deser on ideal 1 GHz clocks with the slicer decisions 250 ps after their clocks; each rising clk250 edge reads a half-word, which must follow on in the PRBS7 stream; the median over the half-words |
+
+Every slicer bench drives the slicer as the lane does. The inputs sit at ctle_buf's output common
+mode, `vcms` is held by a source at the level ctle_buf gives it, and each slicer's `ibt` takes its own
+bench current source of bias_gen's trim output current. All three come from the operating point of
+the ctle_buf run at zero input. The front-end runs load ctle_buf with capacitors in place of the
+slicers and sink the four trim outputs at mid-rail.
 
 The clock path's random jitter is taken as 0.5 ps rms until a transient with seeded noise sources
 gives a figure.
