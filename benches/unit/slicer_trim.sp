@@ -113,7 +113,8 @@ while k < 128
   alterparam ncyc = $&ncyc
   reset
   let tstop = (ncyc + 2) * 1n + 0.5n
-  tran 20p $&tstop 0 40p
+  * A 40 ps largest step stopped two codes at ff_wcs with "timestep too small" on the clock node.
+  tran 20p $&tstop 0 10p
 
   * count zeros on the rising ramp, sampled just before each next edge
   let zeros = 0
