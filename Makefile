@@ -89,6 +89,28 @@ pi-spread: venv
 clock-jitter: venv
 	$(PYTHON) tools/clock_jitter --corners tt,slow
 
+# deser retiming slack at slow and slow_cold on the worst interpolator code, table in build/deser_margins/table.md
+.PHONY: deser-margins
+deser-margins: venv
+	$(PYTHON) tools/pi_spread --corners slow,slow_cold --dir build/deser_margins/pi_spread
+	$(PYTHON) tools/deser_margins --spacing build/deser_margins/pi_spread --edge slow=115,slow_cold=102.7
+
+# CTLE stage currents on 30 mismatch seeds at slow_cold against tt, table in build/stage_currents/table.md
+.PHONY: stage-currents
+stage-currents: venv
+	$(PYTHON) tools/stage_currents --seeds 30 --jobs 2
+
+# CTLE output noise per device at slow_cold and slow, codes 0 and 15, table in build/ctle_noise/table.md
+.PHONY: ctle-noise
+ctle-noise: venv
+	$(PYTHON) tools/ctle_noise --corners slow_cold,slow
+
+# CTLE and slicer offset under mismatch at slow_cold, seeds 1 to 30 two at a time, with ctle_hf extracted
+# where signoff has left its netlist; table in build/offset/slow_cold/table.md
+.PHONY: offset-slow-cold
+offset-slow-cold: venv
+	$(PYTHON) tools/offset_slow_cold
+
 # ctle_hf drawn with the kit's PCells into build/layout/ctle_hf.gds.
 # klayout -zz -r layout/snapshot.py renders doc/layout_ctle_hf.png from it.
 .PHONY: layout
