@@ -88,3 +88,28 @@ def test_extracted_netlist_taken_when_present(tmp_path):
     extracted.write_text("* ctle_hf\n")
     files, source = stages.cell_sources(extracted)
     assert source == "extracted" and files["ctle_hf"] == extracted
+
+
+def test_failed_operating_point_is_solved_again_once(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(text, workdir, name):
+        decks.append(text)
+        if len(decks) == 1:
+            raise RuntimeError("ngspice failed")
+        return LOG
+    monkeypatch.setattr(stages.spice, "run", fake_run)
+    monkeypatch.setattr(stages, "deck", lambda header, files: header)
+    monkeypatch.setattr(stages, "OUT", tmp_path)
+    assert stages.run_one("seed-05", "* header\n", {}) == pytest.approx(currents(582.1, 600.5, 649.0))
+    assert decks == ["* header\n", "* header\n" + stages.SOLVER_RETRY + "\n"]
+
+
+def test_second_failure_is_raised(monkeypatch, tmp_path):
+    def fake_run(text, workdir, name):
+        raise RuntimeError("ngspice failed")
+    monkeypatch.setattr(stages.spice, "run", fake_run)
+    monkeypatch.setattr(stages, "deck", lambda header, files: header)
+    monkeypatch.setattr(stages, "OUT", tmp_path)
+    with pytest.raises(RuntimeError):
+        stages.run_one("seed-05", "* header\n", {})
