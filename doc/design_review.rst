@@ -322,8 +322,13 @@ own pending entry.
        that spans 35 mV there, so about one slicer in ten is beyond range.
      - high
      - A trim that tracks the input pair, and a mismatch bench of CTLE and slicer offset together.
-     - Not built yet (the step after the AMI model); ``slicer_trim`` is listed. The sequencer now trains
-       around codes that can't be calibrated (T3).
+     - The slicer's trim is a pair of input-pair fingers driven from rail-fed R-2R ladders scaled about
+       ``vcms``: LSB 1.58 to 1.89 mV, range +-99 to +-120 mV, monotonic at tt, slow, fast, slow_cold,
+       fast_hot, ss_bcs and ff_wcs (``benches/unit/slicer_trim.sp``). The ``offset`` bench calibrates
+       the CTLE and one slicer in cal at codes 0, 8 and 15 over 30 fixed-seed samples at tt, slow and
+       fast with rows ``offset_beyond_range`` and ``offset_residual``; ``make offset-slow-cold`` records
+       slow_cold (``doc/mismatch.md``). The sequencer also trains around codes that can't be
+       calibrated (T3).
    * - T8
      - The DC-path shifters' net current under mismatch leaves 10.9 mV rms of offset at code 0 after a
        perfect calibration.
@@ -334,13 +339,19 @@ own pending entry.
      - Each stage's current is set by one minimum replica device, 12 % sigma at slow_cold.
      - medium
      - Replicas of 4 to 8 unit devices.
-     - Not built yet (ctle_mf and ctle_buf with the slicer step, ctle_hf when it is redrawn).
+     - ctle_mf and ctle_buf: four unit devices of the gm cells' finger in each replica, the reference
+       scaled with them, ctle_mf's balance inverter in units too; ``make stage-currents`` records 30
+       samples at slow_cold (``doc/mismatch.md``). ctle_hf is changed when it is redrawn
+       (``ctle_hf_replica`` is listed).
    * - T10
      - CTLE output noise of 2.55 mV rms at slow_cold against the 1.5 mV budget, not listed.
      - medium
      - Rank and cut the contributors, or book the figure.
-     - Not built yet (the slicer step); the model uses the measured noise of each code at each locked
-       corner.
+     - ``make ctle-noise`` ranks the contributors per device at slow_cold and slow
+       (``doc/mismatch.md``): about 80 % of the noise power at code 0 comes from ctle_hf's shifters, cal
+       switches and load shifters, where a cut costs peaking or input capacitance, so the noise is booked
+       at the measured figure; the model uses the measured noise of each code at each locked corner, and
+       ``ctle_noise`` is listed.
    * - T11
      - ``layout/ctle_hf.py`` is a general placer and router, and its split floorplan puts 49 to 50 fF on
        each output.
@@ -351,7 +362,12 @@ own pending entry.
      - The deserialiser's retiming margin was judged on ideal clocks and a 250 ps slicer.
      - medium
      - Margin with the interpolator's real spacing and the slicer at its trimmed extremes.
-     - Not built yet (the slicer step).
+     - ``make deser-margins`` (``tools/deser_margins``, ``benches/unit/deser_margin.sp``) takes the
+       interpolator's shortest spacing and the slicer's clock-to-q at +-63 from their own runs at slow
+       and slow_cold (``doc/mismatch.md``). On the unit deck's clock edge every stream keeps 100 ps; on
+       the lane's slower edge d0's first retime keeps 74 ps at slow and 90 ps at slow_cold
+       (``deser_d0_setup`` is listed). The slicer's q now rises 6 to 16 ps after it falls, against 30 to
+       60 ps before.
    * - T13
      - ckd is high 453 ps of 1000 at slow, so the odd-bit samplers sit 47 ps early.
      - medium
@@ -368,8 +384,10 @@ own pending entry.
      - medium
      - StrongARM core with a balanced SR output at 0.62 vdd input common mode, trim by an auxiliary pair
        from a voltage DAC.
-     - Not built yet (the slicer step); ``slicer_strongarm``, ``slicer_tcq`` and ``slicer_trim`` are
-       listed.
+     - ctle_buf holds its output and ``vcms`` at 0.625 vdd, and the trim pair and ladders are built.
+       Three StrongARM cores at that common mode missed 300 ps at slow_cold or kept memory or kickback
+       (``doc/design_failures.md``), so the double-tail latch stays with the new trim;
+       ``slicer_strongarm`` and ``slicer_tcq`` are listed, ``slicer_trim`` is met.
    * - T16
      - The README's eye came from the first lane, and no margin scan or training trace was plotted.
      - low

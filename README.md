@@ -15,8 +15,8 @@ datasheet (`doc/datasheet.md`) gives every row's result at each corner.
 ```
  bench TX 800 mVppd, 50 ohm/side, PRBS7 -> 100 nF couplings, package stubs, stripline (14 dB at 1 GHz)
    RXP/RXN -> rx_pad (ESD, 200 fF) -> rx_term (2 x 30 ohm + strap, vcm replica)
-           -> ctle_hf (boost, 16 codes, cal) -> ctle_mf (mid-band shelf) -> ctle_buf    [vinp/vinn]
-           -> slicer x4 (D0 ckd, E0 cke, D1 ckdb, E1 ckeb, 7-bit trim each)
+           -> ctle_hf (boost, 16 codes, cal) -> ctle_mf (mid-band shelf) -> ctle_buf    [vinp/vinn, vcms]
+           -> slicer x4 (D0 ckd, E0 cke, D1 ckdb, E1 ckeb, 7-bit ladder trim about vcms each)
            -> deser (retime, 1:4 per stream) -> dout[7:0], eout[7:0], clk250
            -> rx_logic (8:16, phase detector, PI loop, PRBS7 check, sequencer, registers)
               -> CTLE code, cal, trims, interpolator lines; word[15:0] at clk125
@@ -266,6 +266,13 @@ skips the lanes). The last runs are recorded in `doc/crossed_corners.md`.
 
 `make layout` draws the boost stage into `build/layout/ctle_hf.gds` (see [Drawn boost stage](#drawn-boost-stage)).
 
+`make offset-slow-cold` runs the `offset` bench at slow_cold over 30 fixed-seed mismatch samples,
+`make stage-currents` the three CTLE stages' currents over 30 samples at slow_cold against tt,
+`make ctle-noise` ranks the CTLE's output noise per device at slow_cold and slow, and `make
+deser-margins` runs the deserialiser's retiming margins at slow and slow_cold with the interpolator's
+measured spacing and the slicer at its trimmed extremes. Their last runs are recorded in
+`doc/mismatch.md`.
+
 `make pi-spread` prints the spread of the interpolators' ck-to-ckb and data-to-edge spacing over the
 64 codes with clk_rx in front (`doc/pi_spread.md`), and `make clock-jitter` measures the random jitter
 that clk_rx and the interpolator add, from seeded noise sources (`doc/clock_jitter.md`).
@@ -300,6 +307,7 @@ ends `SIGNOFF OPEN` has failed only on items listed in `signoff/pending`, each w
 | `model` | model tables, training in Icarus, then JTOL and loop dither on the model | tt, slow, fast |
 | `logic` | the cocotb bench of `rx_logic` around the link model and the Icarus reset test | none |
 | `slicer` | untrimmed and trimmed offset of one slicer, 30 fixed-seed mismatch samples | tt, slow, fast |
+| `offset` | the CTLE and one slicer in cal under mismatch: the logic's calibration at CTLE codes 0, 8 and 15, samples beyond the trim range and the residual, 30 fixed-seed samples | tt, slow, fast |
 | `pi` | the 64 interpolator codes on bench clocks, 10 mismatch samples | slow |
 | `ctle` | whole-CTLE peaking per code | slow |
 | `rl` | differential return loss with pad, ESD, termination and CTLE input | tt, slow, fast |
@@ -317,10 +325,11 @@ peaking at 1 GHz over DC at the top code (at least 11 dB at tt, slow and fast, e
 Each planted fault is a patch that signoff applies to a copy of the project, whose first lines say
 that it is a deliberate test bug. `tests/faults/cdr_sign.patch` inverts the loop's vote and must fail
 `logic_failures`. `tests/faults/ctle_buf_load.patch` draws ctle_buf's load gate resistors a hundred
-times too long and must fail `jtol` on the `model` bench: with it the slow corner's training ends
-in SEARCH_FAIL and prints no `jtol_uipp`, and the other corners train but tolerate too little jitter. `tests/faults/slicer_trim_sign.patch`
-feeds every trim cell its sign pair in the wrong order and must fail `offset_trimmed` on the `slicer`
-bench. `tests/faults/ctle_hf_layout.patch` lets the layout script's track packer put two tracks too
+times too long and is expected to fail `jtol` on the `model` bench. Since ctle_buf's outputs moved to
+`vcms` it no longer does (0.60, 0.45 and 0.65 UIpp at tt, slow and fast on a patched copy), so it stays
+as a listed miss in `signoff/pending`. `tests/faults/slicer_trim_sign.patch`
+crosses the gates of the four sign switches of the slicer's trim and must fail `offset_trimmed` on the
+`slicer` bench. `tests/faults/ctle_hf_layout.patch` lets the layout script's track packer put two tracks too
 close, and must fail DRC in `signoff/ctle_hf.toml`. No fault reruns the lane.
 
 ## Repository
@@ -335,10 +344,10 @@ close, and must fail DRC in `signoff/ctle_hf.toml`. No fault reruns the lane.
 | `flow/` | the logic's OpenROAD flow settings, constraints and hooks, `flow.mk` |
 | `ibis/` | `catrx.ibs` and `catrx_rx.ami` (generated) and their generators: pad sweeps, writer, loader, comparison and the board team's folder (`kit.py`) |
 | `ami/` | the IBIS-AMI receiver in C++, its generated tables and its table generator |
-| `benches/` | signoff benches (`lane.py`, `logic.py`, `pi.py`, `slicer.sp`, `ctle.sp`, `rl.sp`, `ibis.py`, `flow.py`), unit decks in `unit/`, stand-ins in `stand_ins/` |
+| `benches/` | signoff benches (`lane.py`, `logic.py`, `pi.py`, `slicer.sp`, `offset.py`, `ctle.sp`, `rl.sp`, `ibis.py`, `flow.py`), unit decks in `unit/`, stand-ins in `stand_ins/` |
 | `catrx/` | measurement code (eye, bits, energy, PRBS, pulse check, interpolator sweep), bench conditions and ngspice helpers |
 | `layout/` | `ctle_hf.py`, the boost stage drawn with the kit's PCells in KLayout, and `snapshot.py` for its plot |
-| `tools/` | crossed corners, interpolator spread, clock jitter, plots, the datasheet generator, `ngrun` |
+| `tools/` | crossed corners, interpolator spread, clock jitter, stage currents, CTLE noise, offset and deserialiser margin records, plots, the datasheet generator, `ngrun` |
 | `tests/` | unit tests and the planted faults in `faults/` |
 | `doc/` | design review, design failures, records of the longer runs, plots |
 
@@ -357,9 +366,13 @@ cal switch's R_on x C is 21 to 30 ps against 10 ps; three recorded attempts at e
 stage's gain, short of a new topology. With the drawn stage extracted the whole CTLE's lowest 1 GHz gain
 is 4.2 dB at slow against the +6 dB budget, and the logic trains to CTLE code 3 at tt, one below the
 plan's range, because codes 3 to 5 give the same margin there.
-The slicer is still a double-tail latch, because three recorded StrongARM attempts missed, and it
-misses its 300 ps resolution time at slow. Its 7-bit trim folds back at the +-31/32 step and spans
-only +-35 mV at slow_cold. The interpolator's output is high for 45 % of the period at slow, and its
+The slicer is still a double-tail latch, because two sets of three recorded StrongARM attempts
+missed, and it misses its 300 ps resolution time at slow and slow_cold (355 and 327 ps); its four
+copies draw 1.36 mW against 0.8 planned. Its trim now meets its LSB, range and monotonic targets at
+every corner and crossing, and no sample of the `offset` bench is beyond range. The CTLE's output
+noise is 2.8 mV rms at slow and slow_cold against 1.5 mV, most of it from the boost stage, and is
+booked at that figure. With the lane's clock edge the deserialiser's first retime of d0 keeps 74 ps
+of setup at slow against 100. The interpolator's output is high for 45 % of the period at slow, and its
 DNL misses 0.5 LSB at the fast corners. The loop dithers 5.75 codes peak to peak at fast against the
 +-2.5 booked. Every locked row of both blocks is met. The review findings that later steps cover
 (T7 to T15) are listed with their step in `doc/design_review.rst`.

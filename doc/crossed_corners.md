@@ -124,6 +124,33 @@ only. Without mismatch the offsets that calibration meets are about 1 mV, so the
 within its range at both crossings. With mismatch a trim of +-9 mV at slow_cold can't cancel the
 CTLE's and the slicer's offsets (listed as `slicer_trim`).
 
+## Slicer, ctle_buf and ctle_mf after the trim and common-mode change
+
+`make crossed-corners` has not been rerun since the slicer's ladder trim, ctle_buf's output at `vcms`
+and the replicas of unit devices went in, so the table above still shows the earlier blocks, and the
+crossing lanes at slow_cold and fast_hot have not been rerun. The three changed blocks' own unit decks
+were run at the crossings with `tools/ngrun` (schematic, no mismatch) on the committed blocks:
+
+| deck | figure | tt | slow | fast | slow_cold | fast_hot | ss_bcs | ff_wcs | target |
+|---|---|---|---|---|---|---|---|---|---|
+| `slicer_trim` | LSB (mV) | 1.720 | 1.581 | 1.890 | 1.668 | 1.593 | 1.581 | 1.875 | <= 2 |
+| `slicer_trim` | range (mV) | +-108 | +-99 | +118/-120 | +-105 | +100/-101 | +-99 | +118/-118 | >= +-90 |
+| `slicer_trim` | monotonic over 128 codes | yes | yes | yes | yes | yes | yes | yes | yes |
+| `slicer_tcq` | 5 mV at code 0 / at +-63 (ps) | 257 / 262 | 355 / 362 | 192 / 195 | 327 / 335 | 247 / 251 | 356 / 364 | 192 / 195 | 300 |
+| `slicer_cin` | input, evaluating (fF) | 12.7 | 11.7 | 13.5 | 12.3 | 12.7 | | | <= 15 |
+| `slicer_kick` | kickback (mV) | 1.73 | 1.46 | 2.06 | 1.79 | 1.66 | | | <= 3 |
+| `ctle_buf_ac` | -3 dB with four slicers' load (GHz) | 3.86 | 3.23 | 4.37 | 3.92 | 3.26 | 3.13 | 4.40 | >= 2.5 |
+| `ctle_buf_cmfb` | CM error (mV), loop gain (dB), margin (deg) | -0.7, 34, 69 | -4.3, 31, 73 | 2.3, 35, 65 | -3.4, 32, 52 | 1.6, 29, 72 | -4.3, 31, 72 | 2.3, 36, 66 | 20, 20, 45 |
+| `ctle_buf_cmfb` | vcms (V) | 0.751 | 0.715 | 0.788 | 0.713 | 0.715 | 0.715 | 0.789 | 0.62 vdd |
+| `ctle_buf_drive` | stage current against tt | 1.00 | 0.91 | 1.11 | 0.94 | 0.98 | 0.93 | 1.09 | +-20 % |
+| `ctle_mf_*` | stage current against tt | 1.00 | 0.92 | 1.10 | 0.93 | 1.04 | | | +-20 % |
+| `ctle_mf_ac` | shelf (dB) | 3.09 | 3.13 | 2.97 | 3.20 | 2.83 | | | 3 +-1 |
+
+The trim deck runs on a 10 ps largest step; on 40 ps two of its transients stopped at ff_wcs. The
+ctle_buf figures at ss_bcs and ff_wcs come from the unit decks with 60 fF a side for four slicers;
+with four real slicers in `benches/unit/ctle_stages.sp` the bandwidth is 2.72 GHz at ss_bcs, the
+lowest. Blank cells were not run.
+
 ## Running the crossings
 
 `make crossed-corners` runs each deck of the tables below at tt and at the four crossings through

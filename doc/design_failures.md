@@ -161,6 +161,36 @@ straight 20 um pieces in series.
 um apart), rppd pieces at 1.3 um pitch failed Sal.b (1.4 um), and small via pads failed M1.d and M1.c1
 (larger pads flush with the stripe ends).
 
+**ctle_buf's outputs moved up by the correction inverters alone.** With the output common mode at
+`vcms` (0.625 vdd), 0.14 V above the stage's own trip point, the correction inverters ran into the
+rail and the output sat 22.7 mV below `vcms` at tt. A current sweep showed that the loads need 150 to
+200 uA a side at that level. Fix: the load gates are shifted down by `vcms - vcm` with a current made
+by a small amplifier and pulled from the load shifters' nodes.
+
+**A plain divider for `vcms`.** Its 13.7 kohm would move `vcms` by about 14 mV for each uA that the
+slicers return to it. Fix: a two-stage Miller follower with 1 pF on its output (16u output device,
+about 150 ohm at DC). The first wiring had the follower's inputs swapped and put `vcms` at 1.07 V.
+
+**ctle_buf's balance replica in units did not stop the correction inverters railing.** In ff_wcs seed
+6 the control node sat 4 mV from ground and the output 36 mV low, and the balance was steep in the
+replica's PMOS switch (2u and 8u each drove the control node to a rail). Fix: the balance replica is
+gone, and a slow loop trims `von_p` so that the CMFB's control node rests at vcm.
+
+**A loop-gain probe that loaded the loop.** Holding `bal` loaded the control node through 52 kohm and
+read 20 dB; holding `bal_m` alone left the pair's single-ended path active. Fix: the CMFB deck freezes
+both `bal_m` and `bal_tail` during the AC analysis.
+
+**ctle_mf's reference scaled with the replica by width.** A 1:1 copy of a 103 uA reference put the
+stage at 1106 uA at tt and the drive loop at 24 deg of margin at fast, because the old 0.65u replica
+carried 16 uA/um against the gm fingers' 20, and a 24.8u single-finger PMOS mirrored 2.8:1 onto 4u
+instead of 6.2:1. A 4:1 copy with a 17 uA reference then gave 385 uA. Fix: four fingers of the gm
+cell's own unit in the replica, a 5.8:1 copy, and xref 1:1 with the bias diode (821 uA at tt). Every
+mirror finger stays under 10 um.
+
+**ctle_mf's replica in units still left 6.2 % sigma.** The balance replica inverter moved `von_p` by
+93 mV rms, correlated -0.80 with the stage current over 20 seeds. Fix: the balance inverter in units
+too, 4.2 % sigma over 30 seeds at slow_cold (`make stage-currents`).
+
 ## Clock receiver
 
 **Added jitter over budget (open).** `benches/unit/clk_rx_noise.sp` printed no jitter at first,
@@ -247,7 +277,105 @@ back to 40 ps.
 
 **Offset bench too slow at 5 ps steps.** 41 s a sample. Fix: a 40 ps largest step, which gave the same trip points.
 
-**7-bit trim collapses at slow_cold and is not monotonic.** The trim units take their bias from an inverter at its own trip point, about 20 mV above the input common mode at slow_cold, so they run in weak inversion and the range is +-35 mV against 90. The step at +-31/32 folds back at every corner. Two further attempts on the trim alone: (1) unit pairs on two taps of an rppd divider with every bit built from whole unit cells, decoder included, gave 1.86 mV a code at tt but +-31 mV at slow_cold and a fold-back from a divider tap that was still settling during the trip search (0.530 V after 4 ns, 0.581 V after 40 ns); (2) the same with a sign inverter in every cell read monotonic at about 1.7 mV a code at tt once the bias had settled, but did not fix slow_cold. The cause is that gm per um of a 0.15u finger against the 3.43u input finger is 0.51 at slow_cold and 2.08 at fast. Open: trim devices with the input finger's width driven by a voltage DAC centred on vcm, and a stiffer trim bias. Listed as `slicer_trim`.
+**7-bit trim collapses at slow_cold and is not monotonic.** The trim units take their bias from an inverter at its own trip point, about 20 mV above the input common mode at slow_cold, so they run in weak inversion and the range is +-35 mV against 90. The step at +-31/32 folds back at every corner. Two further attempts on the trim alone: (1) unit pairs on two taps of an rppd divider with every bit built from whole unit cells, decoder included, gave 1.86 mV a code at tt but +-31 mV at slow_cold and a fold-back from a divider tap that was still settling during the trip search (0.530 V after 4 ns, 0.581 V after 40 ns); (2) the same with a sign inverter in every cell read monotonic at about 1.7 mV a code at tt once the bias had settled, but did not fix slow_cold. The cause is that gm per um of a 0.15u finger against the 3.43u input finger is 0.51 at slow_cold and 2.08 at fast. Fix: trim devices with the input finger's width driven by a voltage DAC centred on `vcms` (the notes below).
+
+**StrongARM with the input common mode at 0.62 vdd and a trim pair, three attempts.** Each had a 7u
+input pair, a 7u trim pair of the same fingers and a 14u tail (schematic, unit decks). (1) Every node
+precharged to vdd: 325 to 335 ps at slow and 403 to 411 ps at slow_cold, with no memory, because
+after a long common-mode phase the latch regenerates near mid-rail where both devices are weak at
+1.14 V (a time constant of about 80 ps at slow_cold). (2) The internal nodes left unprecharged, or
+precharged through NMOS followers from an inverted clock: 258 to 284 ps at slow and 288 to 334 ps at
+slow_cold, but each decision alternated with the one before (over 10 mV of memory at slow_cold),
+because the cross-coupled NMOS recharge the internal nodes unequally after each decision; leak devices
+on them either kept the alternation (0.3u) or made the output stick (0.6u). The earlier core that gave
+224 and 271 ps was probably of this fast but memory-prone kind. (3) The internal nodes precharged by
+PMOS to one shared level a threshold below vdd (an NMOS diode with MIM): no memory, but 312 ps at slow
+and 378 to 391 ps at slow_cold, with 5.2 mV of kickback at tt (3 mV budget); input pairs of 3 to 5u cut
+the kickback to 2.5 to 4 mV and slowed slow_cold to 409 to 450 ps. Fix: none that met 300 ps; the
+double-tail latch stays, now with the ladder trim and retuned for 0.62 vdd (first-stage tail 0.6u,
+latch tail 14u, latch PMOS 6u, clock inverter NMOS 4u): 358 ps at slow and 328 ps at slow_cold, listed
+as `slicer_strongarm` and `slicer_tcq`.
+
+**A trim ladder fed from bias_gen's current was not monotonic.** Two R-2R ladders between the taps of a
+10 uA rppd string centred on `vcms` stepped from -0.75 to +4.5 mV a code at tt, slow_cold and fast_hot,
+because every code loaded the 5.4 kohm taps differently. At 20 uA and 2R = 200 kohm the steps were
+monotonic, at 36 to 72 uW a slicer and with 0.64 uA of mirror mismatch pushed into `vcms`. Fix: the two
+6-bit R-2R ladders swing between the rails, and mirror-image rppd dividers scale them to about 1.7 mV a
+code about `vcms`; at code 0 both sides sit at the same level and `vcms` carries at most 3 nA a slicer.
+The LSB then follows vdd (5 %) instead of the rppd sheet (10 %), and the slicer needs no bias current.
+
+**The first stage's swing kicked the trim gates.** With 100 fF of MIM on each trim gate the swing of
+dip and din moved it by several mV a cycle, and codes +-63 took 442 and 519 ps at slow. Fix: 860 fF on
+each gate (367 and 363 ps). The ladders then settle with a time constant of about 22 ns at slow_cold,
+11.4 mV short of a full-scale step after 64 ns and 0.8 mV after 128 ns, so the calibration waits 16
+words after each trim change instead of 8.
+
+**Equal trim pair on the old sizing.** A trim pair as large as the input pair on the old double-tail
+sizing slowed slow to 534 ps; with the old trim cells and their drain capacitance gone, the first stage
+integrated too briefly (481 ps even with a small trim pair). Fix: a 0.6u first-stage tail, which
+restores the integration time.
+
+**The trim deck stopped at ff_wcs.** Two transients of `benches/unit/slicer_trim.sp` (codes +51 and +59)
+stopped with "timestep too small" on the clock node under a 40 ps largest step, so the crossing gave no
+figure; a single code run alone did not repeat it. Fix: a 10 ps largest step, 5 minutes a corner.
+
+**Second-stage offset through a weak first stage.** With the trim pair sharing the first stage's tail,
+the untrimmed spread was 26.4, 22.2 and 32.7 mV sigma at tt, slow and fast (30 samples), against 10.2 mV
+before. Mismatch on one device group at a time (16 samples at tt) ranked the latch PMOS pair (16.7 mV),
+the second stage's input NMOS (12.9 mV), the trim pair (8.2 mV) and the input pair (7.8 mV). Longer latch
+PMOS (0.15 to 0.2 um) met the spread but took 395 to 453 ps at slow, and a latch PMOS split in two
+fingers left 12.2 to 12.6 mV at fast. Fix: the input pair in two fingers beside a one-finger trim pair,
+the latch PMOS in three fingers of 2.33u and the second stage's NMOS in three of 0.89u (the kit's length
+error is drawn once a device, so fingers average it), a 0.75u first-stage tail and a 12u latch tail:
+8.9, 9.0 and 9.8 mV sigma, 355 ps at slow, at 339 uW a slicer instead of 268.
+
+## Receive-path offset bench
+
+**Calibration by whole-chain transients.** A transient of the whole CTLE with a slicer costs 2 to 3 s a
+nanosecond, so the logic's calibration at three codes would take minutes a sample. Fix: the chain's
+operating point at codes 0, 8 and 15 in one deck, and the slicer's decisions in a second deck on
+sources at the chain's output levels through its output resistance. The slicer is the first instance
+in both decks, so it draws the same mismatch, and every run compares each slicer device's `delvto` and
+`factuo` between the decks. A leaf file that changed between the two decks was caught by that check;
+the leaves are now copied into the run folder.
+
+**One decision from a fresh operating point.** The first decision after an operating point differed
+from the steady ones (at trim +63 and +5 mV the first cycle gave a one and every later cycle a zero),
+and the end trip points moved 10 mV from 4 to 8 cycles. Fix: three warm-up cycles. With two, a trip
+point moved 0.4 mV and a calibration ended one trim lower.
+
+**A fresh operating point for every decision.** 35 to 70 CPU-s a run, 0.4 to 0.7 s a decision. Fix: one
+transient a trim that pauses after each decision (`stop when`, `alter`, `resume`), codes at the same
+trim sharing their decisions, and decisions already implied by others not simulated again: 15 to 19
+CPU-s a run. A paused transient whose operating point needed gmin stepping reports "Too many iterations
+without convergence", which is accepted only beside ngspice's note that the run was interrupted, and
+`destroy all` on a paused plot crashes ngspice at the next `resume`.
+
+**Cheaper chain decks that were not.** One DC sweep over the codes by behavioural sources fell back to
+gmin stepping at every code change (7.7 to 36 s against 7 s); nodesets from code 0's solution ran out
+of memory under KLU and stepped anyway without it. The chain deck stays at three operating points,
+about half of each run.
+
+**Coarser steps that moved the result.** Counting the first decision after an input change moved trip
+points by up to 0.8 mV, and an 80 ps largest step moved one of 18 trip points by 0.4 mV and changed the
+kept end. Neither was kept.
+
+**The noiseless tie.** Both final ends of the bisection gave full counts in ngspice, so the logic's tie
+rule kept the lower trim and the residual reached a whole step (2.375 mV at tt). With the slicer's and
+the CTLE's noise the counts are graded and the logic keeps the end nearer half, so the bench keeps the
+end whose trip point lies nearer the offset and prints the residual in steps as well (0.50 at most).
+
+## Deserialiser
+
+**d0's first retime with the lane's clock edge at the slicer.** With the interpolator's shortest ckd to
+ckdb spacing (447.9 ps at slow, 447.3 ps at slow_cold) and the slicer at its trimmed extremes on the unit
+deck's 50 ps clock edge, every stream keeps at least 100 ps of setup and hold (d0's first stage 105.6
+ps at slow). On the lane's slower clock edge (115 ps at slow) the slicer takes 31 to 35 ps longer, and
+d0's first-stage setup falls to 74.4 ps at slow and 89.8 ps at slow_cold. A copy of the deserialiser
+with d0's first flop clocked through two inverters a phase (about 160 ps) gave 235.5 and 233.3 ps there
+but left the next stage 107.9 ps at slow; about 100 ps is the aim. Not adopted yet, listed as
+`deser_d0_setup`. The deserialiser's operating point fails at slow_cold with the clocks resting, so the
+margin deck starts each transient from `uic`.
 
 ## Logic
 
