@@ -348,10 +348,10 @@ own pending entry.
      - medium
      - Rank and cut the contributors, or book the figure.
      - ``make ctle-noise`` ranks the contributors per device at slow_cold and slow
-       (``doc/mismatch.md``): about 80 % of the noise power at code 0 comes from ctle_hf's shifters, cal
-       switches and load shifters, where a cut costs peaking or input capacitance, so the noise is booked
-       at the measured figure; the model uses the measured noise of each code at each locked corner, and
-       ``ctle_noise`` is listed.
+       (``doc/mismatch.md``): 2.38 and 2.44 mV at code 0 with the boost stage extracted, 70 to 75 % of
+       its power from ctle_hf, mostly its shifters, cal switches and load shifters, where a cut costs
+       peaking or input capacitance, so the noise is booked at the measured figure; the model uses the
+       measured noise of each code at each locked corner, and ``ctle_noise`` is listed.
    * - T11
      - ``layout/ctle_hf.py`` is a general placer and router, and its split floorplan puts 49 to 50 fF on
        each output.

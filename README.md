@@ -370,7 +370,7 @@ The slicer is still a double-tail latch, because two sets of three recorded Stro
 missed, and it misses its 300 ps resolution time at slow and slow_cold (355 and 327 ps); its four
 copies draw 1.36 mW against 0.8 planned. Its trim now meets its LSB, range and monotonic targets at
 every corner and crossing, and no sample of the `offset` bench is beyond range. The CTLE's output
-noise is 2.8 mV rms at slow and slow_cold against 1.5 mV, most of it from the boost stage, and is
+noise is 2.4 mV rms at slow and slow_cold against 1.5 mV, most of it from the boost stage, and is
 booked at that figure. With the lane's clock edge the deserialiser's first retime of d0 keeps 74 ps
 of setup at slow against 100. The interpolator's output is high for 45 % of the period at slow, and its
 DNL misses 0.5 LSB at the fast corners. The loop dithers 5.75 codes peak to peak at fast against the
