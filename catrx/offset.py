@@ -5,6 +5,8 @@ import pathlib
 import re
 import subprocess
 
+from catrx import spice
+
 TRIM_TOP = 63
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -199,22 +201,11 @@ def read_values(text, names):
 
 # netlist reading
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    return lines
-
-
 def subckts(text):
     """Ports and instances (name, cell) of every subcircuit in a netlist."""
     found = {}
     current = None
-    for line in logical_lines(text):
+    for line in spice.logical_lines(text):
         tokens = line.split()
         keyword = tokens[0].lower()
         if keyword == ".subckt":

@@ -135,3 +135,15 @@ def absolute_includes(text, base):
         return f"{keyword} {stripped}{rest}"
 
     return re.sub(r"^(\.include|\.lib)\s+(\S+)(.*)$", fix, text, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines

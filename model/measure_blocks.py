@@ -174,19 +174,8 @@ class Setup:
         return f"vvcms vcms 0 dc {self.vcms_v:.5g}\n" if "vcms" in self.slicer_ports else ""
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line.strip())
-    return lines
-
-
 def subckt_ports(text, name):
-    for line in _logical_lines(text):
+    for line in spice.logical_lines(text):
         tokens = line.split()
         if tokens[0].lower() == ".subckt" and tokens[1].lower() == name:
             return [token.lower() for token in tokens[2:] if "=" not in token]
@@ -204,7 +193,7 @@ def gate_devices(text, name):
     """MOSFET instances of a subcircuit whose gate is inp or inn, as (instance, model, gate)."""
     inside = False
     found = []
-    for line in _logical_lines(text):
+    for line in spice.logical_lines(text):
         tokens = line.split()
         keyword = tokens[0].lower()
         if keyword == ".subckt":
