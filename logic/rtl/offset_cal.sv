@@ -1,7 +1,7 @@
 // Slicer offset calibration
 
 module offset_cal #(
-  parameter int SettleWords  = 16,
+  parameter int SettleWords  = 8,
   parameter int MeasureWords = 32
 ) (
   input  logic        clk_i,

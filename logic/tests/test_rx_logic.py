@@ -658,7 +658,7 @@ async def test_cal_timeout(dut):
     await bench.run_words(100)
     assert dut.ctle_cal_o.value == 1
 
-    # Calibration has a fixed length of 435 words, so no stimulus reaches the watchdog: the test
+    # Calibration has a fixed length of 363 words, so no stimulus reaches the watchdog: the test
     # deposits a word count two short of it in the sequencer's timer.
     await deposit_timer(bench, CAL_WATCHDOG_WORDS - 2)
     await bench.run_words(2)

@@ -118,9 +118,9 @@ After reset the sequencer runs through the states below without software help. T
 |---|---|---|---|
 | 0 | RESET | clears results and flags | 1 |
 | 1 | WAIT | lets the board couplings charge, loop frozen | `WAIT_LENGTH` x 16 (reset 125 008, 1.000 ms) |
-| 2 | OFFSET_CAL | calibrates the four slicers at the `CTLE_FIXED` code, only with `CTLE_FIXED_EN` set | 435 |
+| 2 | OFFSET_CAL | calibrates the four slicers at the `CTLE_FIXED` code, only with `CTLE_FIXED_EN` set | 363 |
 | 3 | CTLE_SEARCH | calibrates at every CTLE code and scores it by its error-free span | per code, about 700 + (`SCAN_DWELL` + 9) x span if it locks, 380 + `LOCK_TIMEOUT` if not, 380 if a slicer is beyond range |
-| 4 | RECAL | calibrates again at the chosen code | 435 |
+| 4 | RECAL | calibrates again at the chosen code | 363 |
 | 5 | CDR_LOCK | waits for PRBS lock and a settled loop | 256 to `LOCK_TIMEOUT` |
 | 6 | RUN | normal operation | |
 | 7 | FAIL | stops training and any calibration, loop keeps running | until restart |
@@ -132,13 +132,12 @@ every calibration is skipped and the trims come from the `TRIM_FIXED_*` register
 `RESTART` returns to RESET from any state, FAIL included.
 
 **Offset calibration.** The CTLE is put in cal mode and the four slicers are searched in parallel. Each
-measurement sets the trims, waits 16 words (128 ns, for the trim ladders to settle at slow_cold) and
-counts the ones among 256 decisions of each slicer (32 words). The first two measurements are at trims
--63 and +63. If a slicer gives the same majority at both ends, its offset is beyond the trim range, and
-its trim is left at the end whose ones count is nearer 128. Otherwise the search halves the interval
-while keeping its ends on opposite majorities (ones majority means more than 128 ones) until they are
-adjacent, and keeps the end whose ones count is nearer 128, the lower trim on a tie. The whole
-calibration takes 435 words.
+measurement sets the trims, waits 8 words and counts the ones among 256 decisions of each slicer (32
+words). The first two measurements are at trims -63 and +63. If a slicer gives the same majority at
+both ends, its offset is beyond the trim range, and its trim is left at the end whose ones count is
+nearer 128. Otherwise the search halves the interval while keeping its ends on opposite majorities
+(ones majority means more than 128 ones) until they are adjacent, and keeps the end whose ones count is
+nearer 128, the lower trim on a tie. The whole calibration takes 363 words.
 
 A slicer beyond range sets its bit in `FLAGS[11:8]` and the bit of the CTLE code in `RANGE_CODES`.
 What follows depends on the state:
