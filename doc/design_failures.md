@@ -307,8 +307,13 @@ The LSB then follows vdd (5 %) instead of the rppd sheet (10 %), and the slicer 
 **The first stage's swing kicked the trim gates.** With 100 fF of MIM on each trim gate the swing of
 dip and din moved it by several mV a cycle, and codes +-63 took 442 and 519 ps at slow. Fix: 860 fF on
 each gate (367 and 363 ps). The ladders then settle with a time constant of about 22 ns at slow_cold,
-11.4 mV short of a full-scale step after 64 ns and 0.8 mV after 128 ns, so the calibration waits 16
-words after each trim change instead of 8.
+11.4 mV short of a full-scale step after 64 ns and 0.8 mV after 128 ns.
+
+**A 16-word calibration wait broke the routed logic's timing.** Waiting 16 words after each trim change
+instead of 8 (128 ns, for the trim ladders at slow_cold) changed only two comparisons in `offset_cal`,
+but the placement that followed left -0.067 ns of setup slack at slow on the reset synchroniser's
+fan-out into `deser16` (`.ci/run` of ac8f3b3), against +0.19 ns before. Not kept: the wait stays 8
+words and `trim_settle` is listed.
 
 **Equal trim pair on the old sizing.** A trim pair as large as the input pair on the old double-tail
 sizing slowed slow to 534 ps; with the old trim cells and their drain capacitance gone, the first stage
