@@ -43,6 +43,26 @@ figures of that run, all with the logic's own codes:
 | JTOL at 2 MHz, 200 ppm (UIpp) | 0.60 | 0.55 | 0.65 | >= 0.3 | `model`, model |
 | bit errors / bits compared, 17 dB channel (CTLE code 6) | 0 / 136 | | | 0 (stretch) | `lane17`, extracted |
 
+The slicer's trim, ctle_buf's output common mode and the CTLE's replicas changed after that run
+(`doc/mismatch.md`), so the datasheet is listed for a new release run. The `.ci/run` of commit
+5189a5a on a clean clone gave, with the logic's own codes (boost stage extracted, other leaves
+schematic):
+
+| figure | tt | slow | fast | limit | run, tag |
+|---|---|---|---|---|---|
+| bit errors / bits compared, 14 dB channel | 0 / 128 | 0 / 136 | 0 / 136 | 0 / >= 127 | `lane`, extracted |
+| trained CTLE code | 2 | 3 | 5 | | `lane`, model |
+| eye height at the slicer inputs (mVppd) | 222 | 193 | 271 | >= 70 at slow | `lane`, extracted |
+| eye width (UI) | | 0.80 | 0.92 | >= 0.40 at slow | `lane`, extracted |
+| link model eye against the lane (%) | 4.31 | 2.72 | 2.90 | <= 20 | `lane`, model and extracted |
+| AMI eye against the lane (%) | 4.70 | 3.70 | 4.23 | <= 20 | `lane`, AMI model and extracted |
+| JTOL at 2 MHz, 200 ppm (UIpp) | 0.55 | 0.50 | 0.65 | >= 0.3 | `model`, model |
+| energy (pJ/bit) | 3.45 | | | <= 15 | `lane`, extracted |
+| slicer offset after trim, worst of 30 samples (mV) | 0.75 | 0.75 | 0.75 | <= 12 | `slicer`, schematic |
+| CTLE and slicer samples beyond the trim range, of 30 | 0 | 0 | 0 | 0 | `offset`, extracted |
+| residual after calibration, worst of 30 samples (mV) | 0.875 | 0.875 | 0.875 | <= 2 | `offset`, extracted |
+| bit errors / bits compared, 17 dB channel | 0 / 136 | | | 0 (stretch) | `lane17`, extracted |
+
 To regenerate the datasheet from another run, give `tools/datasheet` that run's folder and a label:
 
     tools/datasheet --run build/signoff/catrx --label "signoff run on commit X" --out doc/datasheet.md
@@ -364,8 +384,8 @@ is 155 to 166 fF a side on the schematic (204 to 221 fF extracted) against its 1
 cal switch's R_on x C is 21 to 30 ps against 10 ps; three recorded attempts at each
 (`doc/design_failures.md`) showed that the DC path's series cal switch can't meet both with the drawn
 stage's gain, short of a new topology. With the drawn stage extracted the whole CTLE's lowest 1 GHz gain
-is 4.2 dB at slow against the +6 dB budget, and the logic trains to CTLE code 3 at tt, one below the
-plan's range, because codes 3 to 5 give the same margin there.
+is 4.2 dB at slow against the +6 dB budget, and the logic trains to CTLE code 2 at tt, below the
+plan's range, because codes 2, 4 and 5 give the same margin there.
 The slicer is still a double-tail latch, because two sets of three recorded StrongARM attempts
 missed, and it misses its 300 ps resolution time at slow and slow_cold (355 and 327 ps); its four
 copies draw 1.36 mW against 0.8 planned. Its trim now meets its LSB, range and monotonic targets at
@@ -377,11 +397,11 @@ DNL misses 0.5 LSB at the fast corners. The loop dithers 5.75 codes peak to peak
 +-2.5 booked. Every locked row of both blocks is met. The review findings that later steps cover
 (T7 to T15) are listed with their step in `doc/design_review.rst`.
 
-`.ci/run` took 52 min 39 s on a clean clone of commit a1a0624: 433 unit tests, the specification's
-phase 34 minutes (2037 s), the faults 15 (901 s) and the boost stage's own sign-off under 2. The
-`lane17` bench, the fourth lane, added about 4.5 minutes to the specification's phase against the
-run of commit ddd4791 (1772 s), and the slicer trim fault still bounds the faults phase. Every figure
-of that run equals the release run's.
+`.ci/run` took 34 min 59 s on a clean clone of commit 5189a5a, with 199.7 CPU-minutes of user and
+system time in the processes it waited for (it prints both): 529 unit tests, the specification's phase
+25 minutes (1511 s, 28 of 29 rows, `flow_drc` open), the faults 7.5 (446 s, 2 of 3 caught, the listed
+`ctle_buf_load` not) and the boost stage's own sign-off (SIGNOFF PASS). The `offset` bench's 90 runs
+take about 16 CPU-seconds each.
 
 Design notes live in `doc/`: `design_review.rst` (the reviews' failing cases and what covers them),
 `design_failures.md` (what did not work while the lane was built, with cause and fix) and
