@@ -284,10 +284,10 @@ class Lane:
 # but at fast every stepping failed, and the sparse solver that did converge there took 33 minutes for
 # the transient against 21 under KLU. A 1 Tohm shunt on every node (rshunt) gives those noise nodes a DC
 # path, so KLU converges at all three corners without singular-matrix warnings; it adds 1 pA per volt,
-# and the fast lane's eye moved by 0.2 mV. Where gmin stepping still fails (the lane with the slicers'
-# trim ladders and ctle_buf's vcms follower at tt), a 10 Gohm shunt lets source stepping through, as in
-# the model's deser run. The older settings stay behind them in case a netlist still fails. Each run
-# tries them in turn and says which one converged.
+# and the fast lane's eye moved by 0.2 mV. Where gmin stepping still fails (seen once at tt on an
+# intermediate version of the slicers' trim ladders and ctle_buf's vcms follower, not on the committed
+# blocks), a 10 Gohm shunt lets source stepping through, as in the model's deser run. The older settings
+# stay behind them in case a netlist still fails. Each run tries them in turn and says which one converged.
 SOLVER_TRIES = [".option klu noopiter rshunt=1e12", ".option klu noopiter rshunt=1e10", ".option klu noopiter",
                 "* sparse solver"]
 SOLVER_FAILURES = ("operating point could not be simulated", "singular matrix")

@@ -111,8 +111,8 @@ class Source:
         lines += ["vcal cal 0 0", pads, ".option rshunt=1e12",
                   "xafe rxp rxn vinp vinn " + " ".join(f"en{i}" for i in range(15))
                   + " cal vcm vcms ibias vdd 0 rx_afe",
-                  f"cvinp vinp 0 {OUTPUT_LOAD}", f"cvinn vinn 0 {OUTPUT_LOAD}"]
-        lines += [".control", control, ".endc", ".end", ""]
+                  f"cvinp vinp 0 {OUTPUT_LOAD}", f"cvinn vinn 0 {OUTPUT_LOAD}",
+                  ".control", control, ".endc", ".end", ""]
         return "\n".join(lines)
 
     def op_deck(self):
